@@ -1,0 +1,83 @@
+# Ufrez: `make` builds every cell's GDS and LEF, `make test` runs the unit
+# tests and then the whole sign-off.
+
+SHELL := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+.DELETE_ON_ERROR:
+
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2)
+endif
+KIT := $(PDK_ROOT)/ihp-sg13g2
+ifeq ($(wildcard $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc),)
+$(error PDK_ROOT=$(PDK_ROOT) holds no ihp-sg13g2 kit)
+endif
+
+# every cell of release 1, and those drawn so far
+PLANNED := cml_bias cml_load_term cml_latch amux2 rzgen rzsum rzmux2
+CELLS ?= cml_bias cml_load_term
+
+unknown := $(filter-out $(PLANNED),$(CELLS))
+ifneq ($(unknown),)
+$(error unknown cell: $(unknown) (release 1 has $(PLANNED)))
+endif
+unsourced := $(foreach cell,$(CELLS),$(if $(wildcard cells/$(cell)/$(cell).tcl),,$(cell)))
+ifneq ($(unsourced),)
+$(error no layout source cells/CELL/CELL.tcl for cell: $(unsourced))
+endif
+
+MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+KLAYOUT := KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz
+NX := 1 2 3 4
+
+DEVICES := $(foreach n,$(NX),build/devices/npn13G2_Nx$(n).gds)
+LAYOUT_TCL := $(wildcard tcl/ufrez/template.tcl tcl/ufrez/devices.tcl tcl/ufrez/wiring.tcl tcl/ufrez/build.tcl)
+CELL_GDS := $(CELLS:%=build/gds/%.gds)
+CELL_LEF := $(CELLS:%=build/lef/%.lef)
+
+.PHONY: all devices cells test unit signoff views clean
+
+all: build/gds/ufrez.gds $(CELL_LEF)
+
+devices: $(DEVICES)
+
+$(DEVICES) &: klayout/npn13g2.py
+	@echo "devices: npn13G2 Nx $(NX) from the kit's PCell"
+	@mkdir -p build/devices
+	$(KLAYOUT) -rd out=build/devices -rd nx="$(NX)" -r klayout/npn13g2.py
+
+# each cell's source is cells/CELL/CELL.tcl
+.SECONDEXPANSION:
+build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.tcl $(LAYOUT_TCL) $(DEVICES)
+	@echo "$$(date +%T) $*: start"
+	@mkdir -p build/gds build/lef build/log
+	$(MAGIC) tcl/ufrez/build.tcl $* build/devices build/gds/$*.magic.gds build/lef/$*.lef \
+		> build/log/$*.magic.log 2>&1 || { tail -n 20 build/log/$*.magic.log; exit 1; }
+	$(KLAYOUT) -rd src=build/gds/$*.magic.gds -rd dst=build/gds/$*.gds -r klayout/extblock.py
+	@rm -f build/gds/$*.magic.gds
+	@echo "$$(date +%T) $*: done"
+
+build/gds/ufrez.gds: $(CELL_GDS) klayout/merge.py
+	@echo "$$(date +%T) ufrez.gds: $(CELLS)"
+	$(KLAYOUT) -rd out=$@ -rd cells="$(CELLS)" -rd folder=build/gds -r klayout/merge.py
+
+# copy the rebuilt LEF over the committed one after a deliberate change
+views: $(CELL_LEF)
+	cp $(CELL_LEF) lef/
+
+# both halves run, and either failing fails the target
+test: all
+	@status=0; \
+	tclsh tests/all.tcl || status=1; \
+	signoff run signoff/ufrez.toml || status=1; \
+	exit $$status
+
+unit:
+	tclsh tests/all.tcl
+
+signoff:
+	signoff run signoff/ufrez.toml
+
+clean:
+	rm -rf build

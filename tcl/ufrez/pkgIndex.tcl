@@ -1,0 +1,8 @@
+package ifneeded ufrez::layout 1.0 [list apply {{dir} {
+    foreach file {template devices wiring} {
+        source [file join $dir $file.tcl]
+    }
+    package provide ufrez::layout 1.0
+}} $dir]
+package ifneeded ufrez::spice 1.0 [list source [file join $dir spice.tcl]]
+package ifneeded ufrez::stress 1.0 [list source [file join $dir stress.tcl]]

@@ -1,0 +1,389 @@
+# ngspice runs and netlist reading for the benches
+
+package require Tcl 8.6
+
+namespace eval ufrez::spice {
+    namespace export write_deck run check read_values read_records read_netlist npn_instances
+
+    # every deck echoes this last, so a run cut short lacks it
+    variable marker ufrez_deck_done
+    variable timeout_seconds 900
+    variable line_limit 200000
+    variable runs
+    variable run_count 0
+    variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    variable error_phrases {
+        {simulation(s) aborted} {simulation interrupted} {could not find}
+        {no such vector} {failed}
+    }
+}
+
+proc ufrez::spice::is_number {text} {
+    variable number_pattern
+    return [regexp $number_pattern $text]
+}
+
+proc ufrez::spice::write_deck {folder name text} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "ufrez::spice: PDK_ROOT is not set"
+    }
+    set spiceinit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    if {![file readable $spiceinit]} {
+        error "ufrez::spice: no kit .spiceinit at $spiceinit"
+    }
+    file mkdir $folder
+    file copy -force $spiceinit [file join $folder .spiceinit]
+    set deck [file join $folder $name.sp]
+    set handle [open $deck w]
+    puts -nonewline $handle $text
+    close $handle
+    return $deck
+}
+
+# Runs ngspice -b on a deck in the deck's own folder and gives back its
+# stdout and stderr together, checked. A run stops and fails after
+# line_limit lines of output or after timeout seconds.
+proc ufrez::spice::run {deck {timeout {}}} {
+    variable timeout_seconds
+    variable line_limit
+    variable runs
+    variable run_count
+    if {$timeout eq ""} {
+        set timeout $timeout_seconds
+    }
+    if {![file readable $deck]} {
+        error "ufrez::spice: no deck $deck"
+    }
+    if {[auto_execok ngspice] eq ""} {
+        error "ufrez::spice: ngspice is not on PATH"
+    }
+    set folder [file dirname [file normalize $deck]]
+    set command [list env -C $folder OMP_NUM_THREADS=1 PDK=ihp-sg13g2 \
+        ngspice -b [file tail $deck] </dev/null 2>@1]
+    set channel [open |$command r]
+    fconfigure $channel -blocking 0 -buffering line -translation auto
+
+    set token [incr run_count]
+    set runs($token,lines) {}
+    set runs($token,state) running
+    fileevent $channel readable [list ufrez::spice::collect $token $channel $line_limit]
+    set timer [after [expr {int($timeout * 1000)}] [list set ::ufrez::spice::runs($token,state) timeout]]
+    vwait ::ufrez::spice::runs($token,state)
+    after cancel $timer
+    fileevent $channel readable {}
+    set state $runs($token,state)
+    set output [join $runs($token,lines) \n]
+    array unset runs $token,*
+
+    if {$state ne "done"} {
+        catch {exec kill -9 {*}[pid $channel]}
+        catch {close $channel}
+    } else {
+        fconfigure $channel -blocking 1
+        set status [catch {close $channel} message options]
+    }
+    set log [file rootname $deck].log
+    set handle [open $log w]
+    puts $handle $output
+    close $handle
+
+    switch -- $state {
+        timeout {
+            error "ufrez::spice: ngspice on $deck ran past $timeout s and was stopped"
+        }
+        overflow {
+            error "ufrez::spice: ngspice on $deck wrote more than $line_limit lines and was stopped"
+        }
+    }
+    if {$status} {
+        set code [dict get $options -errorcode]
+        switch -- [lindex $code 0] {
+            CHILDSTATUS {
+                set reason "exited with status [lindex $code 2]"
+            }
+            CHILDKILLED {
+                set reason "was killed by [lindex $code 2]"
+            }
+            default {
+                set reason $message
+            }
+        }
+        if {[catch {check $output} detail]} {
+            append reason ", $detail"
+        }
+        error "ufrez::spice: ngspice on $deck $reason (log $log)"
+    }
+    if {[catch {check $output} message]} {
+        error "$message (log $log)"
+    }
+    return $output
+}
+
+proc ufrez::spice::collect {token channel line_limit} {
+    variable runs
+    while {[gets $channel line] >= 0} {
+        lappend runs($token,lines) $line
+        if {[llength $runs($token,lines)] > $line_limit} {
+            set runs($token,state) overflow
+            return
+        }
+    }
+    if {[eof $channel]} {
+        set runs($token,state) done
+    }
+}
+
+# Fails on ngspice's error lines and on output without the closing marker
+proc ufrez::spice::check {output} {
+    variable marker
+    variable error_phrases
+    set closed 0
+    foreach line [split $output \n] {
+        set line [string trim $line]
+        if {$line eq $marker} {
+            set closed 1
+            continue
+        }
+        if {[string match -nocase error* $line]} {
+            error "ufrez::spice: ngspice error: $line"
+        }
+        foreach phrase $error_phrases {
+            if {[string first $phrase [string tolower $line]] >= 0} {
+                error "ufrez::spice: ngspice reported '$phrase': $line"
+            }
+        }
+    }
+    if {!$closed} {
+        error "ufrez::spice: ngspice output ends before the closing marker $marker (cut short)"
+    }
+}
+
+# Lines "name = number", as print and meas write them
+proc ufrez::spice::read_values {output {wanted {}}} {
+    set values [dict create]
+    foreach line [split $output \n] {
+        if {![regexp {^\s*(\S+)\s+=\s+(\S+)\s*$} $line -> name value]} {
+            continue
+        }
+        if {![is_number $value]} {
+            error "ufrez::spice: value of $name is not a number: '$value'"
+        }
+        dict set values $name $value
+    }
+    foreach name $wanted {
+        if {![dict exists $values $name]} {
+            error "ufrez::spice: no value for $name in the ngspice output"
+        }
+    }
+    return $values
+}
+
+# Echoed lines "TAG KEY... name number ?name number ...?" with a fixed
+# count of key words, read into a dict from the keys (a list) to a dict
+# of name and number
+proc ufrez::spice::read_records {output tag {key_count 1}} {
+    set records [dict create]
+    foreach line [split $output \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] ne $tag} {
+            continue
+        }
+        set key [lrange $words 1 $key_count]
+        set pairs [lrange $words [expr {$key_count + 1}] end]
+        if {[llength $key] != $key_count || ![llength $pairs] || [llength $pairs] % 2} {
+            error "ufrez::spice: unreadable $tag line: '[string trim $line]'"
+        }
+        if {[dict exists $records $key]} {
+            error "ufrez::spice: $tag line for '$key' appears twice"
+        }
+        foreach {name value} $pairs {
+            if {![is_number $value]} {
+                error "ufrez::spice: $tag '$key' $name is not a number: '$value'"
+            }
+        }
+        dict set records $key [dict create {*}$pairs]
+    }
+    return $records
+}
+
+# Joins continuation lines, drops comments and gives back one list of
+# words for each card; "a = b" becomes "a=b"
+proc ufrez::spice::cards {text} {
+    set cards {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        regsub {(^|\s)[$;].*$} $line {} line
+        regsub -all {\s*=\s*} $line = line
+        if {[string index $line 0] eq "+"} {
+            if {![llength $cards]} {
+                error "ufrez::spice: continuation line with nothing to continue: '$line'"
+            }
+            lset cards end [concat [lindex $cards end] [regexp -all -inline {\S+} [string range $line 1 end]]]
+            continue
+        }
+        lappend cards [regexp -all -inline {\S+} $line]
+    }
+    return $cards
+}
+
+# An X card split into its nodes, subcircuit and parameters
+proc ufrez::spice::instance {card} {
+    set words {}
+    set parameters [dict create]
+    set in_params 0
+    foreach word [lrange $card 1 end] {
+        if {[string equal -nocase $word params:]} {
+            set in_params 1
+        } elseif {[string first = $word] > 0} {
+            set index [string first = $word]
+            dict set parameters [string tolower [string range $word 0 $index-1]] \
+                [string range $word $index+1 end]
+        } elseif {$in_params} {
+            error "ufrez::spice: unreadable parameter '$word' on [lindex $card 0]"
+        } else {
+            lappend words $word
+        }
+    }
+    if {[llength $words] < 1} {
+        error "ufrez::spice: instance [lindex $card 0] names no subcircuit"
+    }
+    return [dict create name [lindex $card 0] nodes [lrange $words 0 end-1] \
+        subckt [lindex $words end] parameters $parameters]
+}
+
+# Every .subckt of a file: a dict from the name as written to its ports
+# and its X instances
+proc ufrez::spice::read_netlist {file} {
+    if {![file isfile $file] || ![file readable $file]} {
+        error "ufrez::spice: cannot read netlist $file"
+    }
+    set handle [open $file]
+    set text [read $handle]
+    close $handle
+
+    set netlist [dict create]
+    set current {}
+    foreach card [cards $text] {
+        set keyword [string tolower [lindex $card 0]]
+        if {$keyword eq ".subckt"} {
+            if {$current ne ""} {
+                error "ufrez::spice: .subckt [lindex $card 1] inside $current in $file"
+            }
+            set current [lindex $card 1]
+            set ports {}
+            foreach word [lrange $card 2 end] {
+                if {[string first = $word] >= 0 || [string equal -nocase $word params:]} {
+                    break
+                }
+                lappend ports $word
+            }
+            dict set netlist $current [dict create ports $ports instances {}]
+        } elseif {$keyword eq ".ends"} {
+            if {$current eq ""} {
+                error "ufrez::spice: .ends outside a .subckt in $file"
+            }
+            set current {}
+        } elseif {$current ne "" && [string match x* $keyword]} {
+            set instances [dict get $netlist $current instances]
+            lappend instances [instance $card]
+            dict set netlist $current instances $instances
+        }
+    }
+    if {$current ne ""} {
+        error "ufrez::spice: .subckt $current has no .ends in $file"
+    }
+    if {![dict size $netlist]} {
+        error "ufrez::spice: no .subckt in netlist $file"
+    }
+    return $netlist
+}
+
+proc ufrez::spice::find_subckt {netlist name} {
+    foreach cell [dict keys $netlist] {
+        if {[string equal -nocase $cell $name]} {
+            return $cell
+        }
+    }
+    return {}
+}
+
+# The npn13G2 devices of a cell, through any subcircuits the same file
+# defines. Names and nets are lower case and dotted below the cell, as
+# ngspice names them; nets are those of the cell's own level where the
+# device reaches one of its ports.
+proc ufrez::spice::npn_instances {file cell} {
+    set netlist [read_netlist $file]
+    set name [find_subckt $netlist $cell]
+    if {$name eq ""} {
+        error "ufrez::spice: no .subckt $cell in netlist $file"
+    }
+    set ports [dict get $netlist $name ports]
+    set nets [dict create]
+    foreach port $ports {
+        dict set nets [string tolower $port] [string tolower $port]
+    }
+    return [flatten $netlist $name {} $nets [list $name]]
+}
+
+proc ufrez::spice::flatten {netlist cell prefix nets path} {
+    set devices {}
+    foreach instance [dict get $netlist $cell instances] {
+        set name [string tolower [dict get $instance name]]
+        set subckt [dict get $instance subckt]
+        set nodes {}
+        foreach node [dict get $instance nodes] {
+            set node [string tolower $node]
+            if {[dict exists $nets $node]} {
+                lappend nodes [dict get $nets $node]
+            } elseif {$node in {0 gnd}} {
+                lappend nodes 0
+            } else {
+                lappend nodes $prefix$node
+            }
+        }
+
+        if {[string equal -nocase $subckt npn13G2]} {
+            if {[llength $nodes] != 4} {
+                error "ufrez::spice: npn13G2 $prefix$name in $cell has [llength $nodes] nodes, not 4 (c b e bn)"
+            }
+            set parameters [dict get $instance parameters]
+            set nx 1
+            if {[dict exists $parameters nx]} {
+                set nx [dict get $parameters nx]
+            }
+            if {![string is integer -strict $nx] || $nx < 1} {
+                error "ufrez::spice: npn13G2 $prefix$name in $cell has Nx '$nx', not a whole number"
+            }
+            if {[dict exists $parameters m] && [dict get $parameters m] ne "1"} {
+                error "ufrez::spice: npn13G2 $prefix$name in $cell has m=[dict get $parameters m], which the probes do not handle"
+            }
+            lassign $nodes c b e bn
+            lappend devices [dict create name $prefix$name c $c b $b e $e bn $bn nx $nx]
+            continue
+        }
+
+        # a subcircuit of the same file is part of this cell
+        set child [find_subckt $netlist $subckt]
+        if {$child eq ""} {
+            continue
+        }
+        if {$child in $path} {
+            error "ufrez::spice: subcircuit $child instantiates itself"
+        }
+        set child_ports [dict get $netlist $child ports]
+        if {[llength $child_ports] != [llength $nodes]} {
+            error "ufrez::spice: $prefix$name in $cell has [llength $nodes] nodes for the [llength $child_ports] ports of $child"
+        }
+        set child_nets [dict create]
+        foreach port $child_ports node $nodes {
+            dict set child_nets [string tolower $port] $node
+        }
+        lappend devices {*}[flatten $netlist $child $prefix$name. $child_nets [concat $path $child]]
+    }
+    return $devices
+}
+
+package provide ufrez::spice 1.0

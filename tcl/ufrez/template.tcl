@@ -1,0 +1,115 @@
+# Ufrez row-cell template: site, rails, tracks and the substrate tie strip
+
+namespace eval ufrez::template {
+    namespace export begin finish vb_y pin_x round_um box_um
+    namespace path {::tcl::mathop ::tcl::mathfunc}
+
+    variable site_name  ufrez_cml
+    variable site_width 0.48
+    variable height     30.24
+    variable track      0.42
+    variable rail_inner 1.26
+    variable vb_track   6
+    variable vb_width   0.42
+    variable grid       0.005
+
+    # tie strip under VEE, inset from the cell sides so that neighbours keep
+    # Activ and pSD spacing however they are flipped
+    variable tap_inset     0.24
+    variable tap_low       0.21
+    variable tap_high      1.05
+
+    variable cell ""
+    variable width 0
+}
+
+proc ufrez::template::round_um {value} {
+    variable grid
+    return [format %.3f [expr {round($value / $grid) * $grid}]]
+}
+
+proc ufrez::template::on_grid {value} {
+    variable grid
+    return [expr {abs($value / $grid - round($value / $grid)) < 1e-6}]
+}
+
+proc ufrez::template::vb_y {} {
+    variable track
+    variable vb_track
+    return [expr {$vb_track * $track}]
+}
+
+# centre of vertical routing track k, where Metal2 pins go
+proc ufrez::template::pin_x {k} {
+    variable site_width
+    return [round_um [expr {$site_width / 2.0 + $k * $site_width}]]
+}
+
+proc ufrez::template::box_um {x1 y1 x2 y2} {
+    box [round_um $x1]um [round_um $y1]um [round_um $x2]um [round_um $y2]um
+}
+
+# Start a fresh cell `name` of `sites` sites, with both rails, VB and the
+# substrate ties already drawn.
+proc ufrez::template::begin {name sites} {
+    variable cell
+    variable width
+    variable site_width
+    variable height
+    variable rail_inner
+    variable vb_width
+    variable tap_inset
+    variable tap_low
+    variable tap_high
+
+    if {![string is integer -strict $sites] || $sites < 2} {
+        error "ufrez::template::begin: $name needs a whole number of sites (2 or more), not '$sites'"
+    }
+    set cell $name
+    set width [round_um [expr {$sites * $site_width}]]
+
+    load $name -force
+    select top cell
+    erase
+    snap internal
+
+    # rails
+    box_um 0 0 $width $rail_inner
+    paint metal1
+    box_um 0 [expr {$height - $rail_inner}] $width $height
+    paint metal1
+
+    # substrate ties under VEE
+    ufrez::devices::ptap1 $tap_inset $tap_low [expr {$width - $tap_inset}] $tap_high
+
+    # tail-bias rail
+    set y [vb_y]
+    box_um 0 [expr {$y - $vb_width / 2.0}] $width [expr {$y + $vb_width / 2.0}]
+    paint metal3
+
+    return $width
+}
+
+# Fix the abstract's outline to the site grid and set what LEF needs.
+proc ufrez::template::finish {} {
+    variable cell
+    variable width
+    variable height
+    variable site_name
+    variable rail_inner
+    variable vb_width
+
+    # rail ports come after the cell's own pins
+    set y [vb_y]
+    ufrez::wiring::label_port VB metal3 [list 0 [expr {$y - $vb_width / 2.0}] $width [expr {$y + $vb_width / 2.0}]]
+    ufrez::wiring::label_port VCC metal1 [list 0 [expr {$height - $rail_inner}] $width $height] inout power
+    ufrez::wiring::label_port VEE metal1 [list 0 0 $width $rail_inner] inout ground
+
+    box_um 0 0 $width $height
+    property FIXED_BBOX [box values]
+    property LEFclass CORE
+    property LEFsite $site_name
+    property LEFsymmetry "X Y"
+    select clear
+    return $cell
+}

@@ -1,0 +1,42 @@
+# Ufrez
+
+Ufrez is a Tcl toolkit and a current-mode logic (CML) cell library for the IHP SG13G2 SiGe BiCMOS process. It lays out two rival 2-to-1 serialising multiplexers, the classic analog multiplexer (AMUX) and a return-to-zero generator with summation, extracts them, and ranks them by the highest data rate at which each still gives the right bits. The cells are row cells on a site of our own (`ufrez_cml`, 0.48 by 30.24 um), so they can be placed and routed by OpenROAD in a real block.
+
+The layouts are drawn by Tcl procedures in Magic on the kit's device generators. Resistors, substrate ties and MOS devices come from Magic's generators. The npn13G2 devices are the exception: Magic's own npn13G2 generator gives a layout that the kit's KLayout deck refuses (on an Nx = 2 device we saw NBL.a, NBL.b, NBL.e, NBL.f, nSDB.c, nSDB.e and CntB.h1). We therefore write the kit's KLayout PCell npn13G2 (library SG13_dev) for each Nx with `klayout/npn13g2.py` and read it into Magic after `gds readonly true`. That is the nearest served form of the device generator the specification names.
+
+## Set-up
+
+On a machine with the tools below and `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`:
+
+    make          # builds the devices, every cell's GDS and LEF, and build/gds/ufrez.gds
+    make test     # runs the unit tests, then the whole sign-off
+
+`make views` copies the rebuilt LEF over the committed files after a deliberate layout change. `.ci/run` installs the Debian packages we use, checks that every tool is present and calls `make test`.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| `signoff` | the sign-off: DRC, abutment, LVS, extraction, LEF, originality, the specification rows and the planted faults. Only a last line of SIGNOFF PASS is signed off. |
+| Magic 8.3 | layout from the Tcl sources, GDS and LEF |
+| netgen | LVS, run by signoff |
+| ngspice 45 | benches and characterisation |
+| KLayout | the npn13G2 PCells, the EXTBlock fix-up and the batched GDS |
+| OpenROAD | the placed and routed block |
+| tclsh 8.6 with tcllib | the toolkit, the analysis scripts and the tests |
+| Python 3 with numpy | the independent reference models only |
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `cells/CELL/` | hand-written schematic, Tcl layout source and Verilog of one cell |
+| `tcl/ufrez/` | the Tcl package: template, devices, wiring, the Magic build driver, ngspice runs and the breakdown bench |
+| `klayout/` | the npn13G2 device script, the EXTBlock fix-up and the GDS merge |
+| `benches/` | SPICE benches for the specification rows |
+| `lef/` | committed LEF, checked equal to the rebuilt files |
+| `doc/` | the template, datasheets and the design review table |
+| `signoff/` | `ufrez.toml`, the locked `ufrez.limits.toml` and `pending` |
+| `tests/` | tcltest files, `cases/` (inputs we write), `fixtures/` (files from elsewhere), `faults/` |
+
+Items that are not met yet are listed, with their reasons, in `signoff/pending`. No release is cut while it holds a row.
