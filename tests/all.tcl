@@ -26,7 +26,7 @@ set passed 0
 set failed 0
 foreach command $runs {
     set name [file tail [lindex $command end]]
-    set status [catch {exec {*}$command 2>@1 < /dev/null} output]
+    set status [catch {exec {*}$command < /dev/null 2>@1} output]
     puts $output
 
     # tcltest's own summary; a file that never reached it counts as failed

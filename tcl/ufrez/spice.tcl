@@ -12,9 +12,11 @@ namespace eval ufrez::spice {
     variable runs
     variable run_count 0
     variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+
+    # print of a missing vector only warns, with the last phrase
     variable error_phrases {
         {simulation(s) aborted} {simulation interrupted} {could not find}
-        {no such vector} {failed}
+        {no such vector} {failed} {is not available or has zero length}
     }
 }
 

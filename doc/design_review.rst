@@ -1,0 +1,107 @@
+Design review findings
+======================
+
+The plan was reviewed twice before any cell was drawn. The first review gave findings R1 to R10 (Design review of the architecture). The second, by reading the plan and the specification, gave five cases, S1 to S5 here. This table keeps each finding with the case that fails, its severity, the fix that the plan or the library now carries, and the test or run that covers it. A part that is not built yet says so, with the issue where it will be built where one exists, and its open item stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 26 36
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The clock pair of a 3-level stack is driven at L2 and not degenerated, so its tail sees VCC - 2 Vbe - V_Re, 1.47 V at 3.465 V and 125 C, over the 1.4 V limit. A bench with an ideal L2 source hides it.
+     - high
+     - A split resistor in every tail (stack rule 1), and every L2 input of a bench driven through a real npn13G2 follower (rule 5).
+     - Not built yet: the first stacked cell is cml_latch (issue 3), whose stress run with CK through a follower is R1's test.
+   * - R2
+     - cml_load_term beside a 150 ohm load leaves 37.5 ohm, so a 2 mA tail gives 75 mV of swing against the 0.25 V row.
+     - high
+     - cml_load_term only terminates lines entering a block; every bench loads an output with a fan-out of one, the D input of a transparent cml_latch. Its datasheet says so.
+     - Not built yet: the swing bench comes with cml_latch (issue 3).
+   * - R3
+     - In each half period one rzsum input sits at zero, so a plain summer's output common mode falls a whole swing and its input devices reach Vbc of about +0.45 V.
+     - high
+     - rzsum must give an L1 output within 30 mV with Vbc of 0.3 V or less (see also S1).
+     - Not built yet; no issue is filed for rzsum. The row ``rzsum_level`` is pending.
+   * - R4
+     - A set ratio taken from static gains on the same extracted rzgen moves with the fault it should catch, so the a/b fit passes a halved gain.
+     - high
+     - The set ratio comes from the control currents alone; a second row holds a_max/b to 1.5 within 10 %.
+     - Not built yet; no issue is filed for rzgen. The locked rows ``ab_ratio_error`` and ``gain_ratio_error`` are pending.
+   * - R5
+     - With equal gain and mixer tails a > b can't be set, and a GA voltage drifts with temperature.
+     - medium
+     - GA is a current pair into on-cell predistortion diodes, and the gain tail carries 1.5 times the mixer tail (see also S5).
+     - Not built yet; no issue is filed for rzgen.
+   * - R6
+     - A diode-connected reference buffered by a follower has its collector one follower drop above its base, about 1.7 V across it, over BVCEO at every corner.
+     - high
+     - Stack rule 4: a series resistor between the follower input and the reference collector takes about 0.6 V.
+     - The stress bench on the extracted cml_bias, at tt and ss, each at 3.135 and 3.465 V and -40 and 125 C (rows ``vce_max`` to ``ic_per_emitter_max``). The run is named in the cml_bias datasheet.
+   * - R7
+     - Modelling rzgen's RZ half as three-state gives a capacitance that is untrue and a bit order that is never checked.
+     - medium
+     - No three-state: rzgen is judged on its CK-high half, its RZ level has a row, and rival B is the cell rzmux2 with amux2's function.
+     - Not built yet; no issue is filed for rzgen and rzmux2. The row ``rz_level`` is pending.
+   * - R8
+     - The rate study could read a time-out as a failing rate, pick from an empty set, and rank swing rather than speed.
+     - medium
+     - Every run ends as pass, fail or error, an error fails the study, the grid's ends are named, and the eye threshold is relative to each rival's own swing.
+     - Not built yet; no issue is filed for the study.
+   * - R9
+     - rzgen's loads put 4 mA into one spot of a 2.52 mA rail, and 32 tails fed from one end of VB sit 26 to 39 mV low.
+     - medium
+     - Every cell spreads its supply connections and states its point currents; one cml_bias drives each row from its middle.
+     - The datasheets of cml_bias and cml_load_term state their point currents. The row ``bias_spread`` (an extracted row of 32 tails at ss) and the current-density check on the routed block are not built yet; both are pending.
+   * - R10
+     - With S serial minutes and W ngspice core-minutes, a 60 minute run on 8 cores bounds the 2-core run only while W stays under 160.
+     - medium
+     - The budget is set for 2 cores as well and timed with ``taskset -c 0,1`` once each release.
+     - The timed 2-core run is part of issue 3.
+
+Second review
+-------------
+
+The second review's cases came from reading the plan; each was checked with the shortest simulation that shows it, where the part exists to simulate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 26 36
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - rzsum: neither a bleed nor a plain cascode gives an L1 output with Vbc of 0.3 V or less.
+     - high
+     - See the rzsum entry in ``signoff/pending``.
+     - Not built yet.
+   * - S2
+     - The rate study never sets the data-to-clock phase, so bench skew can decide the ranking.
+     - high
+     - D1 staggered from D0 by one output bit, and each rival judged at its best data-to-clock phase over a full clock period.
+     - Not built yet; the rule stands in the study's pending row.
+   * - S3
+     - rzmux2's gain setting acts as an equaliser, and the study does not fix it.
+     - medium
+     - The ranking runs both rzgen cells at a = b (x = 2/3); a rate reached at another x is reported on its own line with the setting.
+     - Not built yet; the rule stands in the study's pending row.
+   * - S4
+     - With a reference current that follows VCC - 2 Vbe, the swing falls under 0.25 V at 3.135 V and -40 C and passes 0.30 V at 3.465 V and 125 C.
+     - high
+     - See the cml_bias datasheet.
+     - The bias bench's rows at 3.135 and 3.465 V and -40 and 125 C, at tt and ss.
+   * - S5
+     - The GA pins must sit within 0.3 V of VCC, which an ideal bench source hides.
+     - medium
+     - See the rzgen entry in ``signoff/pending``.
+     - Not built yet.

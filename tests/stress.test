@@ -1,0 +1,196 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+lappend auto_path [file join $root tcl]
+package require ufrez::stress
+
+set cases [file join $here cases]
+set header [file join $cases stress_hand header.spice]
+set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] ufrez-stress-test-[pid]]
+file mkdir $scratch
+
+proc fails {script pattern} {
+    if {![catch {uplevel 1 $script} message]} {
+        return "no error"
+    }
+    if {![string match $pattern $message]} {
+        return "wrong error: $message"
+    }
+    return failed
+}
+
+proc device {name vce vcb vbe_reverse ic} {
+    dict create cell cml_test device $name vce $vce vcb $vcb vbe_reverse $vbe_reverse \
+        ic_per_emitter_ma $ic
+}
+
+# the four figures of a mild device, with one replaced
+proc mild {name figure value} {
+    set result [device $name 0.5 0.5 -0.8 0.5]
+    dict set result $figure $value
+    return $result
+}
+
+proc worst_of {results figure} {
+    set worst [dict get [ufrez::stress::worst $results] $figure]
+    list [dict get $worst value] [dict get $worst device]
+}
+
+proc measure_case {name} {
+    ufrez::stress::measure [file join $::cases $name netlist.spice] $::header \
+        [file join $::cases $name] [file join $::scratch $name]
+}
+
+proc result_of {results device} {
+    foreach result $results {
+        if {[dict get $result device] eq $device} {
+            return $result
+        }
+    }
+    error "no result for $device"
+}
+
+# largest of each figure
+foreach {name figure} {
+    vce vce_max_v vcb vcb_max_v vbe_reverse vbe_reverse_max_v
+    ic_per_emitter_ma ic_per_emitter_max_ma
+} {
+    test worst-order-$name "$figure is found first or last" -body {
+        set high [mild xhigh $name 0.9]
+        set low [mild xlow $name 0.7]
+        list [worst_of [list $high $low] $figure] [worst_of [list $low $high] $figure]
+    } -result {{0.9 xhigh} {0.9 xhigh}}
+}
+
+test worst-past-limits {values just past each limit are reported and exceed it} -body {
+    set outcomes {}
+    foreach {name figure limit value} {
+        vce vce_max_v 1.4 1.401 vcb vcb_max_v 3.8 3.801
+        vbe_reverse vbe_reverse_max_v 1.0 1.001
+        ic_per_emitter_ma ic_per_emitter_max_ma 3.5 3.501
+    } {
+        set worst [worst_of [list [mild xfine $name 0.1] [mild xover $name $value]] $figure]
+        lappend outcomes [lindex $worst 1] [expr {[lindex $worst 0] > $limit}]
+    }
+    set outcomes
+} -result {xover 1 xover 1 xover 1 xover 1}
+
+test worst-under-limits {values just under each limit are reported as they are} -body {
+    set results [list [device xunder 1.399 3.799 0.999 3.499] [device xsmall 0.2 0.2 -0.9 0.1]]
+    set lines [split [ufrez::stress::report $results] \n]
+    lsearch -all -inline -regexp $lines { = }
+} -result {{vce_max_v = 1.39900} {vcb_max_v = 3.79900} {vbe_reverse_max_v = 0.99900} {ic_per_emitter_max_ma = 3.49900}}
+
+test report-worst-lines {worst device lines have no " = "} -body {
+    set results [list [device xa 1.0 2.0 -0.5 1.0] [device xb 1.1 1.0 -0.9 0.5]]
+    lsearch -all -inline [split [ufrez::stress::report $results] \n] worst*
+} -result {{worst vce_max_v: cml_test xb} {worst vcb_max_v: cml_test xa} {worst vbe_reverse_max_v: cml_test xa} {worst ic_per_emitter_max_ma: cml_test xa}}
+
+test worst-no-devices {no npn13G2 at all fails} -body {
+    fails {ufrez::stress::worst [list [dict create cell cml_load_term device {}]]} {*no npn13G2*}
+} -result failed
+
+# deck text
+test deck-probes {ports go to the fixture's nodes, inner nets into xdut} -body {
+    set devices [list [dict create name xq1 c c b b e e bn vee nx 2]]
+    set ports [dict create c c b b vee 0]
+    set deck [ufrez::stress::deck stress_hand $header netlist.spice "xdut c b 0 stress_hand" $ports $devices]
+    lsearch -all -inline [split $deck \n] {let *}
+} -result {{let vce_1 = vecmax(v(c) - v(xdut.e))} {let vcb_1 = vecmax(v(c) - v(b))} {let vbe_reverse_1 = vecmax(v(xdut.e) - v(b))} {let ic_per_emitter_ma_1 = vecmax(abs(@q.xdut.xq1.qnpn13g2[ic])) / 2 * 1000}}
+
+# garbled ngspice output
+set two_devices [list [dict create name xq1 nx 1] [dict create name xq2 nx 2]]
+set good [join {
+    {stress cml_test xq1 vce 1.02 vcb 0.31 vbe_reverse -0.88 ic_per_emitter_ma 0.98}
+    {stress cml_test xq2 vce 0.52 vcb 0.11 vbe_reverse -0.85 ic_per_emitter_ma 1.5}
+    {stress_cell cml_test devices 2}
+    ufrez_deck_done
+} \n]
+
+test output-good {a full output gives every device} -body {
+    set results [ufrez::stress::read_output $good cml_test $two_devices]
+    list [llength $results] [dict get [lindex $results 1] ic_per_emitter_ma]
+} -result {2 1.5}
+
+test output-not-number {a device line with a non-number fails} -body {
+    fails {ufrez::stress::read_output [string map {0.31 nan} $good] cml_test $two_devices} {*vcb is not a number*}
+} -result failed
+
+test output-empty-value {a device line with an empty value fails} -body {
+    set output [string map {{vcb 0.31 } {vcb  }} $good]
+    fails {ufrez::stress::read_output $output cml_test $two_devices} {*stress line*}
+} -result failed
+
+test output-missing-device {a missing device line fails and names the device} -body {
+    set output [join [lrange [split $good \n] 1 end] \n]
+    fails {ufrez::stress::read_output $output cml_test $two_devices} {*no stress line for npn13G2 xq1*}
+} -result failed
+
+test output-cut {output cut before the closing marker fails} -body {
+    set output [join [lrange [split $good \n] 0 end-1] \n]
+    fails {ufrez::stress::read_output $output cml_test $two_devices} {*cut short*}
+} -result failed
+
+test output-error-line {an Error line fails} -body {
+    fails {ufrez::stress::read_output "Error: unknown subckt: xdut\n$good" cml_test $two_devices} {*unknown subckt*}
+} -result failed
+
+test output-count {a device count unlike the netlist's fails} -body {
+    fails {ufrez::stress::read_output $good cml_test [lrange $two_devices 0 0]} {*counts 2*netlist 1*}
+} -result failed
+
+# inputs
+test measure-no-fixture {a cell without a fixture fails} -body {
+    fails {ufrez::stress::measure [file join $cases stress_hand netlist.spice] $header \
+        [file join $cases stress_sign] [file join $scratch nofixture]} {*no stress fixture*stress_hand.sp*}
+} -result failed
+
+test measure-no-netlist {an unreadable netlist fails} -body {
+    fails {ufrez::stress::measure [file join $scratch none.spice] $header \
+        [file join $cases stress_hand] [file join $scratch nonetlist]} {*cannot read netlist*none.spice*}
+} -result failed
+
+# through ngspice
+test ngspice-reverse-sign {only Ve above Vb counts as reverse} -body {
+    set results [measure_case stress_sign]
+    set worst [dict get [ufrez::stress::worst $results] vbe_reverse_max_v]
+    list [format %.3f [dict get [result_of $results xrev] vbe_reverse]] \
+        [format %.3f [dict get [result_of $results xfwd] vbe_reverse]] \
+        [format %.3f [dict get $worst value]] [dict get $worst device]
+} -result {0.900 -0.900 0.900 xrev}
+
+test ngspice-per-emitter {4 mA in an Nx=2 device is 2 mA per emitter} -body {
+    set results [measure_case stress_current]
+    format %.2f [dict get [lindex $results 0] ic_per_emitter_ma]
+} -result 2.00
+
+test ngspice-no-npn {a cell with no npn13G2 still runs and says so} -body {
+    set results [measure_case stress_plain]
+    list $results [fails {ufrez::stress::report $results} {*no npn13G2 in any cell*}]
+} -result {{{cell stress_plain device {}}} failed}
+
+test ngspice-hand {one device against the hand calculation} -body {
+    set result [lindex [measure_case stress_hand] 0]
+    set ic [dict get $result ic_per_emitter_ma]
+    set vce [dict get $result vce]
+    list [expr {$ic >= 0.75 && $ic <= 1.0}] [expr {$vce >= 2.1 && $vce <= 2.2}]
+} -result {1 1}
+
+test script-main {the script prints the four figures and exits 0} -body {
+    set folder [file join $cases stress_hand]
+    set output [exec env SIGNOFF_NETLIST=[file join $folder netlist.spice] SIGNOFF_HEADER=$header \
+        SIGNOFF_DIR=[file join $scratch script] tclsh [file join $root tcl ufrez stress.tcl] $folder]
+    regexp -all -line {^(vce_max_v|vcb_max_v|vbe_reverse_max_v|ic_per_emitter_max_ma) = [-0-9.]+$} $output
+} -result 4
+
+test script-failure {the script exits 1 with a message when a fixture is missing} -body {
+    set status [catch {exec env SIGNOFF_NETLIST=[file join $cases stress_hand netlist.spice] \
+        SIGNOFF_HEADER=$header SIGNOFF_DIR=[file join $scratch script_failure] \
+        tclsh [file join $root tcl ufrez stress.tcl] [file join $cases stress_sign]} message options]
+    list $status [lindex [dict get $options -errorcode] 0] [string match {*no stress fixture*} $message]
+} -result {1 CHILDSTATUS 1}
+
+file delete -force $scratch
+cleanupTests
