@@ -21,7 +21,7 @@ unknown := $(filter-out $(PLANNED),$(CELLS))
 ifneq ($(unknown),)
 $(error unknown cell: $(unknown) (release 1 has $(PLANNED)))
 endif
-unsourced := $(foreach cell,$(CELLS),$(if $(wildcard cells/$(cell)/$(cell).tcl),,$(cell)))
+unsourced := $(strip $(foreach cell,$(CELLS),$(if $(wildcard cells/$(cell)/$(cell).tcl),,$(cell))))
 ifneq ($(unsourced),)
 $(error no layout source cells/CELL/CELL.tcl for cell: $(unsourced))
 endif

@@ -53,6 +53,11 @@ def write_device(folder, nx):
         sys.exit("npn13g2.py: %s has %d collector, %d base and %d emitter pads"
                  % (name, len(pins["C"]), len(pins["B"]), len(pins["E"])))
 
+    # the PCell joins the emitters on Metal2 itself, with its own via1 cuts
+    metal2 = pya.Region(top.shapes(layout.layer(10, 0))).merged()
+    if metal2.count() != 1:
+        sys.exit("npn13g2.py: %s has %d Metal2 shapes, not one emitter strap" % (name, metal2.count()))
+
     layout.write(os.path.join(folder, name + ".gds"))
     with open(os.path.join(folder, name + ".pins"), "w") as out:
         out.write("# written by klayout/npn13g2.py from the kit's PCell npn13G2, Nx = %d\n" % nx)
@@ -60,6 +65,7 @@ def write_device(folder, nx):
         for terminal in ("C", "B", "E"):
             boxes = sorted(pins[terminal], key=lambda box: box.left)
             out.write("%s {%s}\n" % (terminal, " ".join(box_text(box) for box in boxes)))
+        out.write("E2 %s\n" % box_text(metal2.bbox()))
 
 
 folder = globals().get("out", "build/devices")

@@ -48,7 +48,7 @@ proc ufrez::devices::read_pins {file} {
         dict set pins [lindex $line 0] [lindex $line 1]
     }
     close $handle
-    foreach key {bbox C B E} {
+    foreach key {bbox C B E E2} {
         if {![dict exists $pins $key]} {
             error "ufrez::devices: $file has no '$key' line"
         }
@@ -57,7 +57,9 @@ proc ufrez::devices::read_pins {file} {
 }
 
 # npn13G2 from the kit's KLayout PCell, read as it is. Its emitter centre
-# lands on (x, y). The PCell leaves each emitter its own Metal1 pad.
+# lands on (x, y). C, B and E are Metal1 pads, one E pad an emitter; E2 is
+# the PCell's own Metal2 strap over every emitter, which no other net's
+# Metal2 may cross.
 proc ufrez::devices::npn13g2 {name nx x y} {
     variable device_dir
     variable nx_max
@@ -90,6 +92,7 @@ proc ufrez::devices::npn13g2 {name nx x y} {
         }
         dict set result $terminal $boxes
     }
+    dict set result E2 [shift $x $y [dict get $pins E2]]
     return $result
 }
 
@@ -101,6 +104,15 @@ proc ufrez::devices::gencell {generator name x y parameters terminals} {
     ufrez::template::box_um $x $y $x $y
     magic::gencell sg13g2::$generator $name {*}$parameters
     load $parent
+
+    # the generator places some cells off the box corner: move it there
+    select cell $name
+    lassign [box values] x1 y1
+    set dx [ufrez::template::round_um [expr {$x - $x1}]]
+    set dy [ufrez::template::round_um [expr {$y - $y1}]]
+    if {$dx > 0} {move right ${dx}um} elseif {$dx < 0} {move left [expr {-$dx}]um}
+    select cell $name
+    if {$dy > 0} {move up ${dy}um} elseif {$dy < 0} {move down [expr {-$dy}]um}
     select cell $name
     set placed [box values]
     set child [instance list celldef $name]
@@ -147,6 +159,9 @@ proc ufrez::devices::rsil {name w l x y} {
     return [gencell rsil $name $x $y [list w $w l $l bar 0 guard 0 vias 0] {R1 R2}]
 }
 
+# HV or LV MOS of total width w in nf fingers, with its own tie ring (the
+# n-well tie of a pmos, a substrate tie for an nmos) and its gates joined.
+# D and S are lists of diffusion columns, drains on the even ones.
 proc ufrez::devices::mos {type name w l nf x y} {
     variable mos_types
     if {$type ni $mos_types} {
@@ -157,7 +172,42 @@ proc ufrez::devices::mos {type name w l nf x y} {
     }
     check_size "$type w" $w 0.15
     check_size "$type l" $l 0.13
-    return [gencell $type $name $x $y [list w $w l $l nf $nf] {D G S}]
+    set finger [ufrez::template::round_um [expr {double($w) / $nf}]]
+    if {abs($finger * $nf - $w) > 1e-6} {
+        error "ufrez::devices::mos: w = $w does not split into $nf fingers on the grid"
+    }
+    if {$nf == 1} {
+        set labels {D S G B}
+    } else {
+        set labels {D0 S1 G B}
+    }
+    set device [gencell $type $name $x $y \
+        [list w $finger l $l nf $nf conn_gates 1 guard 1 viasrc 0 viadrn 0 viagate 0] $labels]
+
+    # every diffusion column from the first drain and source
+    if {$nf == 1} {
+        set drains [list [dict get $device D]]
+        set sources [list [dict get $device S]]
+    } else {
+        lassign [dict get $device D0] x0 yc
+        set pitch [expr {[lindex [dict get $device S1] 0] - $x0}]
+        set drains {}
+        set sources {}
+        for {set column 0} {$column <= $nf} {incr column} {
+            set point [list [ufrez::template::round_um [expr {$x0 + $column * $pitch}]] $yc]
+            if {$column % 2} {
+                lappend sources $point
+            } else {
+                lappend drains $point
+            }
+        }
+        dict unset device D0
+        dict unset device S1
+    }
+    dict set device D $drains
+    dict set device S $sources
+    dict set device finger $finger
+    return $device
 }
 
 # Substrate tie: pSD Activ with contacts and Metal1 over the box; the

@@ -74,18 +74,16 @@ proc ufrez::template::begin {name sites} {
     snap internal
 
     # rails
-    box_um 0 0 $width $rail_inner
-    paint metal1
-    box_um 0 [expr {$height - $rail_inner}] $width $height
-    paint metal1
+    ufrez::wiring::forget
+    ufrez::wiring::net_box VEE metal1 0 0 $width $rail_inner
+    ufrez::wiring::net_box VCC metal1 0 [expr {$height - $rail_inner}] $width $height
 
     # substrate ties under VEE
     ufrez::devices::ptap1 $tap_inset $tap_low [expr {$width - $tap_inset}] $tap_high
 
     # tail-bias rail
     set y [vb_y]
-    box_um 0 [expr {$y - $vb_width / 2.0}] $width [expr {$y + $vb_width / 2.0}]
-    paint metal3
+    ufrez::wiring::net_box VB metal3 0 [expr {$y - $vb_width / 2.0}] $width [expr {$y + $vb_width / 2.0}]
 
     return $width
 }

@@ -57,7 +57,10 @@ proc ufrez::wiring::via_stack {from to x1 y1 x2 y2} {
         error "ufrez::wiring::via_stack: $to is not above $from"
     }
     if {$x2 - $x1 < $cut_square - 1e-9 || $y2 - $y1 < $cut_square - 1e-9} {
-        error "ufrez::wiring::via_stack: box $x1 $y1 $x2 $y2 holds no cut (needs $cut_square um square)"
+        # a thin pad still takes one cut where the metals enclose it
+        if {$x2 - $x1 < 0.2 - 1e-9 || $y2 - $y1 < 0.2 - 1e-9} {
+            error "ufrez::wiring::via_stack: box $x1 $y1 $x2 $y2 holds no cut (needs $cut_square um square)"
+        }
     }
     for {set level $low} {$level < $high} {incr level} {
         ufrez::template::box_um $x1 $y1 $x2 $y2
@@ -94,4 +97,120 @@ proc ufrez::wiring::pin {name k y1 y2 {class inout} {width 0.38}} {
 proc ufrez::wiring::reset {} {
     variable port_index
     set port_index 0
+}
+
+# Net-aware drawing: every box is kept with its net, and a box that comes
+# nearer than the layer's spacing to another net's box is an error, so a
+# short or a spacing fault shows while the cell is drawn.
+
+namespace eval ufrez::wiring {
+    variable spacing {metal1 0.18 metal2 0.21 metal3 0.21 metal4 0.21 metal5 0.21}
+    variable drawn {}
+}
+
+proc ufrez::wiring::forget {} {
+    variable drawn
+    set drawn {}
+}
+
+proc ufrez::wiring::near {a b gap} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    return [expr {$ax1 < $bx2 + $gap - 1e-6 && $bx1 < $ax2 + $gap - 1e-6 &&
+                  $ay1 < $by2 + $gap - 1e-6 && $by1 < $ay2 + $gap - 1e-6}]
+}
+
+proc ufrez::wiring::net_box {net layer x1 y1 x2 y2} {
+    variable drawn
+    variable spacing
+    set box [list [ufrez::template::round_um $x1] [ufrez::template::round_um $y1] \
+        [ufrez::template::round_um $x2] [ufrez::template::round_um $y2]]
+    set gap [dict get $spacing $layer]
+    foreach entry $drawn {
+        lassign $entry other other_layer other_box
+        if {$other_layer eq $layer && $other ne $net && [near $box $other_box $gap]} {
+            error "ufrez::wiring: $net on $layer at $box comes within $gap um of $other at $other_box"
+        }
+    }
+    lappend drawn [list $net $layer $box]
+    return [rect $layer {*}$box]
+}
+
+# horizontal and vertical wires of a net, centred on their line
+proc ufrez::wiring::net_h {net layer x1 x2 y {w 0.3}} {
+    set h [expr {$w / 2.0}]
+    return [net_box $net $layer [min $x1 $x2] [expr {$y - $h}] [max $x1 $x2] [expr {$y + $h}]]
+}
+
+proc ufrez::wiring::net_v {net layer x y1 y2 {w 0.3}} {
+    set h [expr {$w / 2.0}]
+    return [net_box $net $layer [expr {$x - $h}] [min $y1 $y2] [expr {$x + $h}] [max $y1 $y2]]
+}
+
+# square via stack of side `size` centred on (x, y), from metal `from` up to `to`
+proc ufrez::wiring::net_via {net from to x y {size 0.38}} {
+    variable layers
+    set h [expr {$size / 2.0}]
+    set box [list [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]]
+    set low [lsearch $layers $from]
+    set high [lsearch $layers $to]
+    for {set level $low} {$level <= $high} {incr level} {
+        net_box $net [lindex $layers $level] {*}$box
+    }
+    return [via_stack $from $to {*}$box]
+}
+
+# rectangular via stack over a box, for pads narrower than a square
+proc ufrez::wiring::net_via_box {net from to x1 y1 x2 y2} {
+    variable layers
+    set low [lsearch $layers $from]
+    set high [lsearch $layers $to]
+    for {set level $low} {$level <= $high} {incr level} {
+        net_box $net [lindex $layers $level] $x1 $y1 $x2 $y2
+    }
+    return [via_stack $from $to $x1 $y1 $x2 $y2]
+}
+
+# Joins points of one net: a Metal3 trunk at y, and from each point a
+# Metal2 riser with via1 on the point's Metal1 and via2 on the trunk. A
+# point is {x y} for a 0.38 um pad, {x y box} for a pad of its own, or
+# {x y {} m2} where the net is on Metal2 already.
+proc ufrez::wiring::connect {net y points {w 0.38}} {
+    set xs {}
+    foreach point $points {
+        lassign $point px py box layer
+        lappend xs $px
+        if {$layer eq "m2"} {
+            net_box $net metal2 [expr {$px - 0.19}] [expr {$py - 0.19}] [expr {$px + 0.19}] [expr {$py + 0.19}]
+        } elseif {$box eq ""} {
+            net_via $net metal1 metal2 $px $py
+        } else {
+            net_via_box $net metal1 metal2 {*}$box
+        }
+        if {abs($py - $y) > 1e-6} {
+            net_v $net metal2 $px $py $y $w
+        }
+        net_via $net metal2 metal3 $px $y
+    }
+    if {[max {*}$xs] - [min {*}$xs] > 1e-6} {
+        net_h $net metal3 [min {*}$xs] [max {*}$xs] $y $w
+    }
+}
+
+# Two points of one net straight above each other, joined on Metal2
+proc ufrez::wiring::link {net a b {w 0.38}} {
+    lassign $a ax ay abox
+    lassign $b bx by bbox
+    if {abs($ax - $bx) > 1e-6} {
+        error "ufrez::wiring::link: $net points $a and $b are not above each other"
+    }
+    foreach point [list $a $b] {
+        lassign $point px py box
+        if {$box eq ""} {
+            net_via $net metal1 metal2 $px $py
+        } else {
+            net_via_box $net metal1 metal2 {*}$box
+        }
+    }
+    net_v $net metal2 $ax $ay $by $w
 }

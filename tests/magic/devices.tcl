@@ -85,9 +85,18 @@ test rsil-ports {both heads of an rsil} -body {
 foreach type {sg13_hv_nmos sg13_hv_pmos sg13_lv_nmos sg13_lv_pmos} l {0.45 0.4 0.13 0.13} x {2 6 10 14} {
     test mos-$type {drain, gate and source on the grid} -body {
         set m [ufrez::devices::mos $type XM_[string toupper $type] 1 $l 1 $x 25]
-        on_grid [concat [dict get $m bbox] [dict get $m D] [dict get $m G] [dict get $m S]]
+        on_grid [flat_points $m {D S G B}]
     } -result ok
 }
+
+test mos-fingers {four fingers give three drain and two source columns} -body {
+    set m [ufrez::devices::mos sg13_hv_pmos XMF 12 1 4 30 25]
+    list [llength [dict get $m D]] [llength [dict get $m S]] [dict get $m finger]
+} -result {3 2 3.000}
+
+test mos-split {a width that splits off the grid is refused} -body {
+    ufrez::devices::mos sg13_hv_pmos XMG 1 1 3 30 25
+} -returnCodes error -match glob -result {*does not split into 3 fingers*}
 
 test mos-unknown {a device name the kit lacks is refused} -body {
     ufrez::devices::mos nokit_nmos XM9 1 0.45 1 2 25
