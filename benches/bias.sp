@@ -1,6 +1,7 @@
 * cml_bias: VB, unit tail current and swing with 32 unit tails on VB
 
-xdut vb vcc 0 cml_bias
+xdut vb vccb 0 cml_bias
+vccb vccb 0 {vdd}
 vcc vcc 0 {vdd}
 
 * one unit tail under a 3-level stack, as in a cell: 150 ohm load, upper
@@ -56,7 +57,7 @@ op
 let vb_v = v(vb)
 let itail_ma = i(v.xs1.vsense) * 1000
 let swing_v = v(vcc) - v(xs1.out)
-let supply_ma = -i(vcc) * 1000
-print vb_v itail_ma swing_v
+let bias_supply_ma = -i(vccb) * 1000
+print vb_v itail_ma swing_v bias_supply_ma
 .endc
 .end

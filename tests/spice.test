@@ -55,6 +55,23 @@ test check-error-lines {each error form fails and is named} -body {
     lsort -unique $outcomes
 } -result failed
 
+test check-stepping-recovered {a failed gmin step that a later step completes passes} -body {
+    ufrez::spice::check "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nNote: True gmin stepping completed\nx = 1\nufrez_deck_done\n"
+} -result {}
+
+test check-stepping-unrecovered {a failed step with nothing completed after it fails} -body {
+    fails {ufrez::spice::check "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nx = 1\nufrez_deck_done\n"} {*no stepping completed*}
+} -result failed
+
+test check-stepping-order {a completed step before the failed one does not clear it} -body {
+    fails {ufrez::spice::check "Note: True gmin stepping completed\nWarning: source stepping failed\nufrez_deck_done\n"} {*no stepping completed*}
+} -result failed
+
+test check-stderr {stderr needs no marker but fails on its own error lines} -body {
+    list [ufrez::spice::check "Note: Starting dynamic gmin stepping\n" 0] \
+        [fails {ufrez::spice::check "Error: unknown subckt: xdut\n" 0} {*unknown subckt*}]
+} -result {{} failed}
+
 # values and records
 test values-read {name = number lines are read} -body {
     ufrez::spice::read_values $clean {x}

@@ -21,21 +21,31 @@ proc fails {script pattern} {
     return failed
 }
 
-proc device {name vce vcb vbe_reverse ic} {
+proc device {name vce vcb vbe_reverse ic vce_min vbc} {
     dict create cell cml_test device $name vce $vce vcb $vcb vbe_reverse $vbe_reverse \
-        ic_per_emitter_ma $ic
+        ic_per_emitter_ma $ic vce_min $vce_min vbc $vbc
 }
 
-# the four figures of a mild device, with one replaced
-proc mild {name figure value} {
-    set result [device $name 0.5 0.5 -0.8 0.5]
-    dict set result $figure $value
+# the values of a mild device, with one replaced
+proc mild {name value_name value} {
+    set result [device $name 1.0 0.5 -0.8 0.5 1.0 -0.5]
+    dict set result $value_name $value
     return $result
 }
 
-proc worst_of {results figure} {
-    set worst [dict get [ufrez::stress::worst $results] $figure]
+proc worst_of {results figure {mode stress}} {
+    set worst [dict get [ufrez::stress::worst $results $mode] $figure]
     list [dict get $worst value] [dict get $worst device]
+}
+
+proc run_script {folder arguments} {
+    exec env SIGNOFF_NETLIST=[file join $folder netlist.spice] SIGNOFF_HEADER=$::header \
+        SIGNOFF_DIR=[file join $::scratch script] \
+        tclsh [file join $::root tcl ufrez stress.tcl] {*}$arguments
+}
+
+proc figure_lines {output} {
+    lsearch -all -inline -regexp [split $output \n] { = }
 }
 
 proc measure_case {name} {
@@ -78,18 +88,76 @@ test worst-past-limits {values just past each limit are reported and exceed it} 
 } -result {xover 1 xover 1 xover 1 xover 1}
 
 test worst-under-limits {values just under each limit are reported as they are} -body {
-    set results [list [device xunder 1.399 3.799 0.999 3.499] [device xsmall 0.2 0.2 -0.9 0.1]]
+    set results [list [device xunder 1.399 3.799 0.999 3.499 1.0 -0.5] \
+        [device xsmall 0.2 0.2 -0.9 0.1 0.2 -0.9]]
     set lines [split [ufrez::stress::report $results] \n]
     lsearch -all -inline -regexp $lines { = }
 } -result {{vce_max_v = 1.39900} {vcb_max_v = 3.79900} {vbe_reverse_max_v = 0.99900} {ic_per_emitter_max_ma = 3.49900}}
 
 test report-worst-lines {worst device lines have no " = "} -body {
-    set results [list [device xa 1.0 2.0 -0.5 1.0] [device xb 1.1 1.0 -0.9 0.5]]
+    set results [list [device xa 1.0 2.0 -0.5 1.0 0.9 -1.0] [device xb 1.1 1.0 -0.9 0.5 1.1 -0.1]]
     lsearch -all -inline [split [ufrez::stress::report $results] \n] worst*
 } -result {{worst vce_max_v: cml_test xb} {worst vcb_max_v: cml_test xa} {worst vbe_reverse_max_v: cml_test xa} {worst ic_per_emitter_max_ma: cml_test xa}}
 
 test worst-no-devices {no npn13G2 at all fails} -body {
     fails {ufrez::stress::worst [list [dict create cell cml_load_term device {}]]} {*no npn13G2*}
+} -result failed
+
+# headroom: least Vce, largest Vbc
+foreach {name figure worse better} {
+    vce_min vce_min_v 0.7 0.9
+    vbc vbc_max_v -0.4 -1.3
+} {
+    test worst-order-$name "$figure is found first or last" -body {
+        set worse_device [mild xworse $name $worse]
+        set better_device [mild xbetter $name $better]
+        list [worst_of [list $worse_device $better_device] $figure headroom] \
+            [worst_of [list $better_device $worse_device] $figure headroom]
+    } -result [list [list $worse xworse] [list $worse xworse]]
+}
+
+test headroom-past-limits {values just past each limit are reported and break it} -body {
+    set least [worst_of [list [mild xfine vce_min 0.6] [mild xover vce_min 0.499]] vce_min_v headroom]
+    set largest [worst_of [list [mild xfine vbc 0.1] [mild xover vbc 0.301]] vbc_max_v headroom]
+    list $least [expr {[lindex $least 0] < 0.5}] $largest [expr {[lindex $largest 0] > 0.3}]
+} -result {{0.499 xover} 1 {0.301 xover} 1}
+
+test headroom-inside-limits {values just inside each limit are reported as they are} -body {
+    set results [list [device xinside 1.0 0.5 -0.8 0.5 0.501 0.299] \
+        [device xeasy 1.2 0.5 -0.8 0.5 1.2 -0.6]]
+    set worst [ufrez::stress::worst $results headroom]
+    list [figure_lines [ufrez::stress::report $results headroom]] \
+        [expr {[dict get $worst vce_min_v value] >= 0.5}] [expr {[dict get $worst vbc_max_v value] <= 0.3}]
+} -result {{{vce_min_v = 0.50100} {vbc_max_v = 0.29900}} 1 1}
+
+test headroom-report-lines {headroom prints its two figures and devices, and no breakdown figure} -body {
+    set results [list [device xa 1.0 2.0 -0.5 1.0 0.9 -1.0] [device xb 1.1 1.0 -0.9 0.5 1.1 -0.1]]
+    set lines [split [ufrez::stress::report $results headroom] \n]
+    list [figure_lines [join $lines \n]] [lsearch -all -inline $lines worst*]
+} -result {{{vce_min_v = 0.90000} {vbc_max_v = -0.10000}} {{worst vce_min_v: cml_test xa} {worst vbc_max_v: cml_test xb}}}
+
+test headroom-not-number {a garbled value fails in the picking too} -body {
+    list [fails {ufrez::stress::worst [list [mild xa vce_min 0.5V]] headroom} {*vce_min is not a number*}] \
+        [fails {ufrez::stress::worst [list [mild xa vbc {}]] headroom} {*vbc is not a number*}]
+} -result {failed failed}
+
+test headroom-missing-value {a result without a headroom value fails} -body {
+    fails {ufrez::stress::worst [list [dict remove [mild xa vbc 0] vbc]] headroom} {*xa: no vbc*}
+} -result failed
+
+test pick-ties {the first of equal values wins, in both directions} -body {
+    set first [mild xfirst vbc 0.2]
+    set second [mild xsecond vbc 0.2]
+    list [dict get [ufrez::stress::pick [list $first $second] vbc max] device] \
+        [dict get [ufrez::stress::pick [list $first $second] vbc min] device]
+} -result {xfirst xfirst}
+
+test pick-direction {an unknown direction fails} -body {
+    fails {ufrez::stress::pick [list [mild xa vbc 0]] vbc largest} {*unknown direction*}
+} -result failed
+
+test worst-unknown-mode {an unknown mode fails} -body {
+    fails {ufrez::stress::worst [list [mild xa vbc 0]] headrom} {*unknown mode*}
 } -result failed
 
 # deck text
@@ -98,21 +166,39 @@ test deck-probes {ports go to the fixture's nodes, inner nets into xdut} -body {
     set ports [dict create c c b b vee 0]
     set deck [ufrez::stress::deck stress_hand $header netlist.spice "xdut c b 0 stress_hand" $ports $devices]
     lsearch -all -inline [split $deck \n] {let *}
-} -result {{let vce_1 = vecmax(v(c) - v(xdut.e))} {let vcb_1 = vecmax(v(c) - v(b))} {let vbe_reverse_1 = vecmax(v(xdut.e) - v(b))} {let ic_per_emitter_ma_1 = vecmax(abs(@q.xdut.xq1.qnpn13g2[ic])) / 2 * 1000}}
+} -result {{let vce_1 = vecmax(v(c) - v(xdut.e))} {let vcb_1 = vecmax(v(c) - v(b))} {let vbe_reverse_1 = vecmax(v(xdut.e) - v(b))} {let ic_per_emitter_ma_1 = vecmax(abs(@q.xdut.xq1.qnpn13g2[ic])) / 2 * 1000} {let vce_min_1 = vecmin(v(c) - v(xdut.e))} {let vbc_1 = vecmax(v(b) - v(c))}}
+
+test deck-echo {the device line echoes every value} -body {
+    set devices [list [dict create name xq1 c c b b e e bn vee nx 2]]
+    set ports [dict create c c b b vee 0]
+    set deck [ufrez::stress::deck stress_hand $header netlist.spice "xdut c b 0 stress_hand" $ports $devices]
+    lsearch -all -inline [split $deck \n] {echo "stress *}
+} -result {{echo "stress stress_hand xq1 vce $&vce_1 vcb $&vcb_1 vbe_reverse $&vbe_reverse_1 ic_per_emitter_ma $&ic_per_emitter_ma_1 vce_min $&vce_min_1 vbc $&vbc_1"}}
 
 # garbled ngspice output
 set two_devices [list [dict create name xq1 nx 1] [dict create name xq2 nx 2]]
 set good [join {
-    {stress cml_test xq1 vce 1.02 vcb 0.31 vbe_reverse -0.88 ic_per_emitter_ma 0.98}
-    {stress cml_test xq2 vce 0.52 vcb 0.11 vbe_reverse -0.85 ic_per_emitter_ma 1.5}
+    {stress cml_test xq1 vce 1.02 vcb 0.31 vbe_reverse -0.88 ic_per_emitter_ma 0.98 vce_min 0.97 vbc -0.29}
+    {stress cml_test xq2 vce 0.52 vcb 0.11 vbe_reverse -0.85 ic_per_emitter_ma 1.5 vce_min 0.51 vbc -0.12}
     {stress_cell cml_test devices 2}
     ufrez_deck_done
 } \n]
 
 test output-good {a full output gives every device} -body {
     set results [ufrez::stress::read_output $good cml_test $two_devices]
-    list [llength $results] [dict get [lindex $results 1] ic_per_emitter_ma]
-} -result {2 1.5}
+    list [llength $results] [dict get [lindex $results 1] ic_per_emitter_ma] \
+        [dict get [lindex $results 0] vce_min] [dict get [lindex $results 0] vbc]
+} -result {2 1.5 0.97 -0.29}
+
+test output-headroom-not-number {a garbled vce_min or vbc fails} -body {
+    list [fails {ufrez::stress::read_output [string map {0.97 0.97V} $good] cml_test $two_devices} {*vce_min is not a number*}] \
+        [fails {ufrez::stress::read_output [string map {-0.12 nan} $good] cml_test $two_devices} {*vbc is not a number*}]
+} -result {failed failed}
+
+test output-headroom-missing {a device line without vce_min or vbc fails} -body {
+    list [fails {ufrez::stress::read_output [string map {{ vce_min 0.51} {}} $good] cml_test $two_devices} {*xq2 has no vce_min*}] \
+        [fails {ufrez::stress::read_output [string map {{ vbc -0.29} {}} $good] cml_test $two_devices} {*xq1 has no vbc*}]
+} -result {failed failed}
 
 test output-not-number {a device line with a non-number fails} -body {
     fails {ufrez::stress::read_output [string map {0.31 nan} $good] cml_test $two_devices} {*vcb is not a number*}
@@ -175,15 +261,52 @@ test ngspice-hand {one device against the hand calculation} -body {
     set result [lindex [measure_case stress_hand] 0]
     set ic [dict get $result ic_per_emitter_ma]
     set vce [dict get $result vce]
-    list [expr {$ic >= 0.75 && $ic <= 1.0}] [expr {$vce >= 2.1 && $vce <= 2.2}]
-} -result {1 1}
+    set vce_min [dict get $result vce_min]
+    set vbc [dict get $result vbc]
+    list [expr {$ic >= 0.75 && $ic <= 1.0}] [expr {$vce >= 2.1 && $vce <= 2.2}] \
+        [expr {$vce_min == $vce}] [expr {$vce_min >= 2.1 && $vce_min <= 2.2}] \
+        [expr {abs($vbc - (1.20 - 2.5)) <= 0.001}]
+} -result {1 1 1 1 1}
 
-test script-main {the script prints the four figures and exits 0} -body {
+# arguments
+test arguments-forms {mode and fixture folder, each optional, in that order} -body {
     set folder [file join $cases stress_hand]
-    set output [exec env SIGNOFF_NETLIST=[file join $folder netlist.spice] SIGNOFF_HEADER=$header \
-        SIGNOFF_DIR=[file join $scratch script] tclsh [file join $root tcl ufrez stress.tcl] $folder]
-    regexp -all -line {^(vce_max_v|vcb_max_v|vbe_reverse_max_v|ic_per_emitter_max_ma) = [-0-9.]+$} $output
-} -result 4
+    list [ufrez::stress::parse_arguments {}] [ufrez::stress::parse_arguments headroom] \
+        [ufrez::stress::parse_arguments stress] \
+        [expr {[ufrez::stress::parse_arguments [list $folder]] eq [list stress $folder]}] \
+        [expr {[ufrez::stress::parse_arguments [list headroom $folder]] eq [list headroom $folder]}]
+} -result {{stress benches/stress} {headroom benches/stress} {stress benches/stress} 1 1}
+
+test arguments-wrong {a wrong mode, a wrong order or an extra argument fails} -body {
+    set folder [file join $cases stress_hand]
+    set outcomes {}
+    foreach arguments [list headrom Headroom [list headrom $folder] [list $folder headroom] \
+        [list headroom $folder $folder] [list headroom stress]] {
+        lappend outcomes [fails {ufrez::stress::parse_arguments $arguments} {usage: stress.tcl ?stress|headroom? ?FIXTURE_FOLDER?*}]
+    }
+    set outcomes
+} -result {failed failed failed failed failed failed}
+
+test script-main {the script prints exactly the four figures and exits 0} -body {
+    set output [run_script [file join $cases stress_hand] [list [file join $cases stress_hand]]]
+    list [regexp -all -line {^(vce_max_v|vcb_max_v|vbe_reverse_max_v|ic_per_emitter_max_ma) = [-0-9.]+$} $output] \
+        [llength [figure_lines $output]]
+} -result {4 4}
+
+test script-headroom {headroom prints exactly its two figures, with worst lines} -body {
+    set folder [file join $cases stress_hand]
+    set output [run_script $folder [list headroom $folder]]
+    set lines [split $output \n]
+    list [regexp -all -line {^(vce_min_v|vbc_max_v) = [-0-9.]+$} $output] \
+        [llength [figure_lines $output]] [lsearch -all -inline $lines worst*] \
+        [lsearch -inline $lines {vbc_max_v = *}]
+} -result {2 2 {{worst vce_min_v: stress_hand xq1} {worst vbc_max_v: stress_hand xq1}} {vbc_max_v = -1.30000}}
+
+test script-wrong-mode {a wrong mode makes the script exit 1 with its usage} -body {
+    set folder [file join $cases stress_hand]
+    set status [catch {run_script $folder [list headrom $folder]} message options]
+    list $status [lindex [dict get $options -errorcode] 0] [string match {*usage: stress.tcl*} $message]
+} -result {1 CHILDSTATUS 1}
 
 test script-failure {the script exits 1 with a message when a fixture is missing} -body {
     set status [catch {exec env SIGNOFF_NETLIST=[file join $cases stress_hand netlist.spice] \

@@ -31,7 +31,7 @@ XREMIT refemit VEE VEE rppd w=4u l=2.82u
 
 * VB buffer
 XQBUF bufcol X VB VEE npn13G2 Nx=2
-XRCOLLECT VCC bufcol VEE rppd w=1.5u l=8.06u
+XRCOLLECT VCC bufcol VEE rppd w=1.5u l=7.75u
 XQPULL VB VB pullemit VEE npn13G2 Nx=2
 XRPULL pullemit VEE VEE rppd w=2u l=4.4u
 

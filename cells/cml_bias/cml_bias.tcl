@@ -72,7 +72,7 @@ set rseries [rppd XRSERIES 4 4.82 78.5 8.6]
 set mmirror [mos sg13_hv_pmos XMMIRROR 3 1 1 9.87 [expr {$top - 5.72}]]
 set mcopy [mos sg13_hv_pmos XMCOPY 12 1 4 14.5 [expr {$top - 5.72}]]
 set mfollow [mos sg13_hv_nmos XMFOLLOW 20 0.5 2 30.0 [expr {$top - 12.1}]]
-set rcollect [rppd XRCOLLECT 1.5 8.06 60.0 [expr {$top - 8.92}]]
+set rcollect [rppd XRCOLLECT 1.5 7.75 60.0 [expr {$top - 8.61}]]
 set msense [mos sg13_hv_pmos XMSENSE 10 0.5 1 62.5 [expr {$top - 12.72}]]
 set mout [mos sg13_hv_pmos XMOUT 80 0.5 8 66.6 [expr {$top - 12.72}]]
 

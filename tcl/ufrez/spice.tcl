@@ -43,8 +43,10 @@ proc ufrez::spice::write_deck {folder name text} {
 }
 
 # Runs ngspice -b on a deck in the deck's own folder and gives back its
-# stdout and stderr together, checked. A run stops and fails after
-# line_limit lines of output or after timeout seconds.
+# stdout, checked; stderr goes to its own file and is checked too. The two
+# streams are kept apart because joined they can interleave inside a line.
+# A run stops and fails after line_limit lines of output or after timeout
+# seconds.
 proc ufrez::spice::run {deck {timeout {}}} {
     variable timeout_seconds
     variable line_limit
@@ -60,8 +62,9 @@ proc ufrez::spice::run {deck {timeout {}}} {
         error "ufrez::spice: ngspice is not on PATH"
     }
     set folder [file dirname [file normalize $deck]]
+    set errors [file rootname [file normalize $deck]].err
     set command [list env -C $folder OMP_NUM_THREADS=1 PDK=ihp-sg13g2 \
-        ngspice -b [file tail $deck] </dev/null 2>@1]
+        ngspice -b [file tail $deck] </dev/null 2> $errors]
     set channel [open |$command r]
     fconfigure $channel -blocking 0 -buffering line -translation auto
 
@@ -88,6 +91,12 @@ proc ufrez::spice::run {deck {timeout {}}} {
     set handle [open $log w]
     puts $handle $output
     close $handle
+    set stderr ""
+    if {[file readable $errors]} {
+        set handle [open $errors]
+        set stderr [read $handle]
+        close $handle
+    }
 
     switch -- $state {
         timeout {
@@ -110,10 +119,13 @@ proc ufrez::spice::run {deck {timeout {}}} {
                 set reason $message
             }
         }
-        if {[catch {check $output} detail]} {
+        if {[catch {check $stderr 0; check $output} detail]} {
             append reason ", $detail"
         }
         error "ufrez::spice: ngspice on $deck $reason (log $log)"
+    }
+    if {[catch {check $stderr 0} message]} {
+        error "$message (log $errors)"
     }
     if {[catch {check $output} message]} {
         error "$message (log $log)"
@@ -135,11 +147,13 @@ proc ufrez::spice::collect {token channel line_limit} {
     }
 }
 
-# Fails on ngspice's error lines and on output without the closing marker
-proc ufrez::spice::check {output} {
+# Fails on ngspice's error lines and, where marked is 1, on output without
+# the closing marker
+proc ufrez::spice::check {output {marked 1}} {
     variable marker
     variable error_phrases
     set closed 0
+    set stepping ""
     foreach line [split $output \n] {
         set line [string trim $line]
         if {$line eq $marker} {
@@ -149,13 +163,27 @@ proc ufrez::spice::check {output} {
         if {[string match -nocase error* $line]} {
             error "ufrez::spice: ngspice error: $line"
         }
+
+        # One failed way to the operating point is not a failed run: ngspice
+        # goes on to the next, and only an op that none of them reached is.
+        if {[regexp -nocase {^warning: .*stepping failed$} $line]} {
+            set stepping $line
+            continue
+        }
+        if {[regexp -nocase {^note: .*stepping completed$} $line]} {
+            set stepping ""
+            continue
+        }
         foreach phrase $error_phrases {
             if {[string first $phrase [string tolower $line]] >= 0} {
                 error "ufrez::spice: ngspice reported '$phrase': $line"
             }
         }
     }
-    if {!$closed} {
+    if {$stepping ne ""} {
+        error "ufrez::spice: ngspice reported 'failed' with no stepping completed after it: $stepping"
+    }
+    if {$marked && !$closed} {
         error "ufrez::spice: ngspice output ends before the closing marker $marker (cut short)"
     }
 }

@@ -1,4 +1,4 @@
-# npn13G2 stress bench: largest Vce, Vcb, reverse Vbe and Ic per emitter
+# npn13G2 stress and headroom benches: Vce, Vcb, Vbc, reverse Vbe and Ic per emitter
 
 package require Tcl 8.6
 if {[catch {package require ufrez::spice 1.0}]} {
@@ -7,15 +7,33 @@ if {[catch {package require ufrez::spice 1.0}]} {
 }
 
 namespace eval ufrez::stress {
-    namespace export cells fixture_ports deck read_output measure worst report main
+    namespace export cells fixture_ports deck read_output measure pick worst report \
+        parse_arguments main
 
-    # the deck's name for each device figure, and the figure it feeds
-    variable figures {
-        vce vce_max_v
-        vcb vcb_max_v
-        vbe_reverse vbe_reverse_max_v
-        ic_per_emitter_ma ic_per_emitter_max_ma
+    # device values, in the deck's echo order
+    variable values {vce vcb vbe_reverse ic_per_emitter_ma vce_min vbc}
+
+    # each mode's figures: device value, figure, worse direction
+    variable modes {
+        stress {
+            vce vce_max_v max
+            vcb vcb_max_v max
+            vbe_reverse vbe_reverse_max_v max
+            ic_per_emitter_ma ic_per_emitter_max_ma max
+        }
+        headroom {
+            vce_min vce_min_v min
+            vbc vbc_max_v max
+        }
     }
+}
+
+proc ufrez::stress::mode_figures {mode} {
+    variable modes
+    if {![dict exists $modes $mode]} {
+        error "unknown mode '$mode', not one of [join [dict keys $modes] {, }]"
+    }
+    return [dict get $modes $mode]
 }
 
 # Cells of a netlist: every subcircuit no other one instantiates
@@ -95,7 +113,7 @@ proc ufrez::stress::probe {net ports} {
 }
 
 proc ufrez::stress::deck {cell header netlist fixture_text ports devices {analysis op}} {
-    variable figures
+    variable values
     set lines [list "* stress $cell" \
         ".include \"[file normalize $header]\"" \
         ".include \"[file normalize $netlist]\"" \
@@ -111,7 +129,7 @@ proc ufrez::stress::deck {cell header netlist fixture_text ports devices {analys
     }
     lappend lines $analysis
 
-    # maxima over the whole vector, so a transient reads the same way
+    # extremes over the whole vector, so a transient reads the same way
     set index 0
     foreach device $devices save $saves {
         incr index
@@ -123,9 +141,11 @@ proc ufrez::stress::deck {cell header netlist fixture_text ports devices {analys
             "let vce_$index = vecmax($c - $e)" \
             "let vcb_$index = vecmax($c - $b)" \
             "let vbe_reverse_$index = vecmax($e - $b)" \
-            "let ic_per_emitter_ma_$index = vecmax(abs($save)) / $nx * 1000"
+            "let ic_per_emitter_ma_$index = vecmax(abs($save)) / $nx * 1000" \
+            "let vce_min_$index = vecmin($c - $e)" \
+            "let vbc_$index = vecmax($b - $c)"
         set echo "echo \"stress $cell [dict get $device name]"
-        foreach {name -} $figures {
+        foreach name $values {
             append echo " $name \$&${name}_$index"
         }
         lappend lines "$echo\""
@@ -136,9 +156,9 @@ proc ufrez::stress::deck {cell header netlist fixture_text ports devices {analys
 }
 
 # A cell's device results from its ngspice output: a list of dicts of
-# cell, device and the four figures
+# cell, device and every device value
 proc ufrez::stress::read_output {output cell devices} {
-    variable figures
+    variable values
     ufrez::spice::check $output
     set records [ufrez::spice::read_records $output stress 2]
     set counts [ufrez::spice::read_records $output stress_cell 1]
@@ -153,7 +173,7 @@ proc ufrez::stress::read_output {output cell devices} {
     foreach device $devices {
         lappend names [dict get $device name]
     }
-    dict for {key values} $records {
+    dict for {key -} $records {
         lassign $key record_cell name
         if {$record_cell ne $cell || $name ni $names} {
             error "$cell: stress line for unknown device '$key'"
@@ -165,13 +185,13 @@ proc ufrez::stress::read_output {output cell devices} {
         if {![dict exists $records [list $cell $name]]} {
             error "$cell: no stress line for npn13G2 $name"
         }
-        set values [dict get $records [list $cell $name]]
+        set record [dict get $records [list $cell $name]]
         set result [dict create cell $cell device $name]
-        foreach {figure -} $figures {
-            if {![dict exists $values $figure]} {
-                error "$cell: stress line for $name has no $figure"
+        foreach value $values {
+            if {![dict exists $record $value]} {
+                error "$cell: stress line for $name has no $value"
             }
-            dict set result $figure [dict get $values $figure]
+            dict set result $value [dict get $record $value]
         }
         lappend results $result
     }
@@ -204,35 +224,54 @@ proc ufrez::stress::measure {netlist_file header fixtures folder} {
     return $results
 }
 
-# The largest of each figure over all devices, with the device holding it;
-# the first of equal values wins
-proc ufrez::stress::worst {results} {
-    variable figures
-    set worst [dict create]
+# The worst of one device value over all devices, the largest for max or
+# the least for min, as a dict of value, cell and device; the first of
+# equal values wins, and no device gives an empty dict
+proc ufrez::stress::pick {results name direction} {
+    if {$direction ni {max min}} {
+        error "unknown direction '$direction', not max or min"
+    }
+    set best {}
     foreach result $results {
         if {[dict get $result device] eq ""} {
             continue
         }
-        foreach {name figure} $figures {
-            set value [dict get $result $name]
-            if {![ufrez::spice::is_number $value]} {
-                error "[dict get $result cell] [dict get $result device]: $name is not a number: '$value'"
-            }
-            if {![dict exists $worst $figure] || $value > [dict get $worst $figure value]} {
-                dict set worst $figure [dict create value $value \
-                    cell [dict get $result cell] device [dict get $result device]]
+        set label "[dict get $result cell] [dict get $result device]"
+        if {![dict exists $result $name]} {
+            error "$label: no $name"
+        }
+        set value [dict get $result $name]
+        if {![ufrez::spice::is_number $value]} {
+            error "$label: $name is not a number: '$value'"
+        }
+        if {$best ne ""} {
+            set held [dict get $best value]
+            if {$direction eq "max" ? $value <= $held : $value >= $held} {
+                continue
             }
         }
+        set best [dict create value $value \
+            cell [dict get $result cell] device [dict get $result device]]
     }
-    if {![dict size $worst]} {
-        error "no npn13G2 in any cell"
+    return $best
+}
+
+# Each figure of a mode with the device holding it
+proc ufrez::stress::worst {results {mode stress}} {
+    set worst [dict create]
+    foreach {name figure direction} [mode_figures $mode] {
+        set best [pick $results $name $direction]
+        if {![dict size $best]} {
+            error "no npn13G2 in any cell"
+        }
+        dict set worst $figure $best
     }
     return $worst
 }
 
-proc ufrez::stress::report {results} {
-    variable figures
-    set worst [worst $results]
+proc ufrez::stress::report {results {mode stress}} {
+    variable values
+    set worst [worst $results $mode]
     set lines {}
     foreach result $results {
         set cell [dict get $result cell]
@@ -241,35 +280,53 @@ proc ufrez::stress::report {results} {
             continue
         }
         set line "stress $cell [dict get $result device]"
-        foreach {name -} $figures {
+        foreach name $values {
             append line " $name [dict get $result $name]"
         }
         lappend lines $line
     }
-    foreach {- figure} $figures {
-        lappend lines [format "%s = %.5f" $figure [dict get $worst $figure value]]
+    dict for {figure best} $worst {
+        lappend lines [format "%s = %.5f" $figure [dict get $best value]]
     }
-    foreach {- figure} $figures {
-        lappend lines "worst $figure: [dict get $worst $figure cell] [dict get $worst $figure device]"
+    dict for {figure best} $worst {
+        lappend lines "worst $figure: [dict get $best cell] [dict get $best device]"
     }
     return [join $lines \n]
 }
 
+# The mode and fixture folder from stress.tcl ?MODE? ?FIXTURE_FOLDER?
+proc ufrez::stress::parse_arguments {arguments} {
+    variable modes
+    set usage "usage: stress.tcl ?[join [dict keys $modes] |]? ?FIXTURE_FOLDER?"
+    set mode stress
+    set fixtures benches/stress
+    if {[llength $arguments] && [dict exists $modes [lindex $arguments 0]]} {
+        set arguments [lassign $arguments mode]
+    }
+    if {[llength $arguments] > 1} {
+        error $usage
+    }
+
+    # a misspelt mode would otherwise pass as a folder
+    if {[llength $arguments]} {
+        set fixtures [lindex $arguments 0]
+        if {![file isdirectory $fixtures]} {
+            error "$usage ('$fixtures' is neither a mode nor a folder)"
+        }
+    }
+    return [list $mode $fixtures]
+}
+
 proc ufrez::stress::main {arguments} {
+    lassign [parse_arguments $arguments] mode fixtures
     foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
             error "$name is not set"
         }
     }
-    set fixtures benches/stress
-    if {[llength $arguments] == 1} {
-        set fixtures [lindex $arguments 0]
-    } elseif {[llength $arguments]} {
-        error "usage: stress.tcl ?FIXTURE_FOLDER?"
-    }
     set results [measure $::env(SIGNOFF_NETLIST) $::env(SIGNOFF_HEADER) $fixtures \
-        [file join $::env(SIGNOFF_DIR) stress]]
-    puts [report $results]
+        [file join $::env(SIGNOFF_DIR) $mode]]
+    puts [report $results $mode]
 }
 
 package provide ufrez::stress 1.0
