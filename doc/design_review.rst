@@ -44,7 +44,7 @@ First review
      - A diode-connected reference buffered by a follower has its collector one follower drop above its base, about 1.7 V across it, over BVCEO at every corner.
      - high
      - Stack rule 4: a series resistor between the follower input and the reference collector takes about 0.6 V.
-     - The stress bench on the extracted cml_bias, at tt and ss, each at 3.135 and 3.465 V and -40 and 125 C (rows ``vce_max`` to ``ic_per_emitter_max``). The run is named in the cml_bias datasheet.
+     - The stress bench on the extracted cml_bias, at tt and ss, each at 3.135 and 3.465 V and -40 and 125 C (rows ``vce_max`` to ``ic_per_emitter_max``): QREF's largest Vce is 1.232 V, at ss, -40 C and 3.135 V (``signoff sim signoff/ufrez.toml stress``; the cml_bias datasheet names the commit). A slow power-up still takes QREF to 1.64 V below the supply range, which stands in ``signoff/pending``.
    * - R7
      - Modelling rzgen's RZ half as three-state gives a capacitance that is untrue and a bit order that is never checked.
      - medium
@@ -69,7 +69,7 @@ First review
 Second review
 -------------
 
-The second review's cases came from reading the plan; each was checked with the shortest simulation that shows it, where the part exists to simulate.
+The second review's cases came from reading the plan. Each was checked with the shortest simulation that shows it. The decks for the parts that are not drawn yet are in ``benches/review``; they run by hand with ngspice beside a copy of the kit's ``.spiceinit`` and ``PDK=ihp-sg13g2``.
 
 .. list-table::
    :header-rows: 1
@@ -81,27 +81,27 @@ The second review's cases came from reading the plan; each was checked with the 
      - fix
      - covered by
    * - S1
-     - rzsum: neither a bleed nor a plain cascode gives an L1 output with Vbc of 0.3 V or less.
+     - rzsum with 2 mA tails and 150 ohm loads, A switched and B at zero: a bleed of I/2 from an HV PMOS has only about 80 mV across it at the high output, and a plain cascode leaves the load currents and so the common mode unchanged while its input devices saturate.
      - high
-     - See the rzsum entry in ``signoff/pending``.
-     - Not built yet.
+     - L2 inputs through internal followers, a cascode on both pairs, and an injection just under I/2 at each cascode emitter, where the PMOS has about one Vbe of headroom. With Nx = 2 input devices this met the 30 mV row at tt, at ss and at 3.465 V and 125 C, with 1 mV of margin at ss.
+     - The case held at schematic level (``benches/review/rzsum_level_*.sp``): the plain summer sat 161 to 185 mV under its target with input Vbc of 0.44 to 0.46 V, the bleed 76 to 86 mV under it with the swing down to 0.145 V, the cascode 209 to 238 mV under it with input Vbc of 0.82 to 0.89 V. rzsum is not built yet; the rule and the row ``rzsum_level`` stand in ``signoff/pending``.
    * - S2
      - The rate study never sets the data-to-clock phase, so bench skew can decide the ranking.
      - high
      - D1 staggered from D0 by one output bit, and each rival judged at its best data-to-clock phase over a full clock period.
-     - Not built yet; the rule stands in the study's pending row.
+     - Not built yet: neither rival exists to simulate. The rule stands in the study's pending row.
    * - S3
      - rzmux2's gain setting acts as an equaliser, and the study does not fix it.
      - medium
      - The ranking runs both rzgen cells at a = b (x = 2/3); a rate reached at another x is reported on its own line with the setting.
-     - Not built yet; the rule stands in the study's pending row.
+     - Not built yet: rzmux2 does not exist to simulate. The rule stands in the study's pending row.
    * - S4
      - With a reference current that follows VCC - 2 Vbe, the swing falls under 0.25 V at 3.135 V and -40 C and passes 0.30 V at 3.465 V and 125 C.
      - high
-     - See the cml_bias datasheet.
-     - The bias bench's rows at 3.135 and 3.465 V and -40 and 125 C, at tt and ss.
+     - cml_bias takes its reference current from a bandgap-like voltage over an rppd resistor, so the swing of a unit tail into an rppd load no longer follows VCC or Vbe.
+     - The case held for the plan's circuit (``benches/review/bias_plan_*.sp``): 0.245 V at ss, 3.135 V and -40 C, and 0.353 V at tt, 3.465 V and 125 C. The project's row ``bias_swing`` (0.25 to 0.30 V, at tt and ss, each at 3.135, 3.3 and 3.465 V and -40, 25 and 125 C) now holds on the extracted cml_bias, from 0.265 to 0.282 V.
    * - S5
-     - The GA pins must sit within 0.3 V of VCC, which an ideal bench source hides.
+     - The GA pins drive the gain quad's bases, which must sit within about 0.3 V of VCC to keep the L2 D pair's Vbc at 0.3 V or less, so a source feeding current into a pin has at most that much headroom. An ideal bench source hides it.
      - medium
-     - See the rzgen entry in ``signoff/pending``.
-     - Not built yet.
+     - rzgen feeds its GA diodes from wide HV PMOS mirrors on the cell, the user draws current out of pins with ample headroom, and its benches drive GA through transistor sources.
+     - The case held at schematic level (``benches/review/rzgen_ga_*.sp``): the D pair reached Vbc of 0.3 V at 0.31 to 0.32 V of headroom; a small PMOS source ran in triode and set x = 0.27 at ss where 1/3 was asked, while a 200 um mirror held 0.315 to 0.332. The same runs showed the quad splitting at 0.21 to 0.23 with 100 uA of GA current, so the diodes must run near the quad's current density. rzgen is not built yet; the rule stands in ``signoff/pending``.

@@ -1,0 +1,111 @@
+# cml_bias
+
+cml_bias drives the VB rail of a row of up to 32 unit tails. A unit tail is an npn13G2 of Nx = 2 with its base on VB and an rppd emitter resistor of w = 4 um and l = 2.82 um (200 ohm) to VEE. The cell sets VB so that each unit tail carries a current set by a bandgap voltage over an rppd resistor. Because the gates' loads are rppd too, the swing I x R_load stays flat over supply, temperature and the resistor corner, and it stays inside the window that the logic needs: at least 0.25 V, and at most the 0.3 V that keeps every switching device's Vbc at or below 0.3 V.
+
+## Pins
+
+| pin | direction | layer | description |
+|---|---|---|---|
+| VB | output | Metal3 rail, track 6 (y = 2.52 um), the full cell width | tail bias of the row |
+| VCC | inout, power | Metal1 rail, top edge | supply, 3.3 V (3.135 to 3.465 V) |
+| VEE | inout, ground | Metal1 rail, bottom edge | ground and substrate |
+
+One cml_bias drives a row from its middle, and VB reaches the tails by abutment.
+
+## How it works
+
+The cell has three parts.
+
+- A bandgap core. QPTAT and QUNIT share the base node `bandgap`. The mirror MMIRROR and MCOPY runs QUNIT at four times the current of QPTAT, so RDELTA carries Vt ln 4 and RCOMMON carries a PTAT current. The node `bandgap` therefore sits at Vbe(QUNIT) plus a PTAT term, a bandgap-like voltage. The diode-connected QDROPPTAT and QDROPUNIT hold the core collectors one Vbe down, which keeps their Vce under 1.3 V and leaves the core no saturated second state.
+- A current source. The HV NMOS follower MFOLLOW drives `bandgap` from the collector node `drive`, which closes the core loop. RSET turns the bandgap voltage into a set current, which flows through MFOLLOW into the diode MSENSE, and MOUT mirrors it eight times into node X. QSTART lifts `drive` from the mirror node while no current flows, and carries only a few pA once the core runs.
+- The reference of stack rule 4. QREF has the unit tail's own emitter resistor and is diode-connected through the buffer QBUF. RSERIES, between X and QREF's collector, takes the follower drop that would otherwise put QREF over BVCEO. QBUF drives VB with RCOLLECT in its collector (rule 3), and the diode-connected QPULL draws a nearly constant current of up to 0.7 mA as its pull-down.
+
+| instance | device | size | role |
+|---|---|---|---|
+| XMMIRROR | sg13_hv_pmos | w = 3 um, l = 1 um | core mirror diode |
+| XMCOPY | sg13_hv_pmos | w = 12 um, l = 1 um, 4 fingers | core mirror output, 4 times |
+| XQDROPPTAT, XQDROPUNIT | npn13G2 | Nx = 2 | collector drops of the core pair |
+| XQPTAT, XQUNIT | npn13G2 | Nx = 2 | delta-Vbe pair |
+| XRDELTA | rppd | w = 1 um, l = 13.5 um | delta-Vbe resistor |
+| XRCOMMON | rppd | w = 0.5 um, l = 14 um | PTAT resistor |
+| XMFOLLOW | sg13_hv_nmos | w = 20 um, l = 0.5 um, 2 fingers | drives `bandgap` |
+| XRSET | rppd | w = 1 um, l = 18.45 um | sets the reference current |
+| XMSENSE | sg13_hv_pmos | w = 10 um, l = 0.5 um | set-current diode |
+| XQSTART | npn13G2 | Nx = 2 | start-up |
+| XMOUT | sg13_hv_pmos | w = 80 um, l = 0.5 um, 8 fingers | reference current, 8 times MSENSE |
+| XRSERIES | rppd | w = 4 um, l = 4.82 um | rule-4 series resistor, 330 ohm |
+| XQREF | npn13G2 | Nx = 2 | reference device |
+| XREMIT | rppd | w = 4 um, l = 2.82 um | emitter resistor, the same as a unit tail's |
+| XQBUF | npn13G2 | Nx = 2 | VB follower |
+| XRCOLLECT | rppd | w = 1.5 um, l = 7.75 um | buffer collector resistor |
+| XQPULL | npn13G2 | Nx = 2 | buffer pull-down |
+| XRPULL | rppd | w = 2 um, l = 4.4 um | pull-down emitter resistor |
+
+The resistors that carry the reference current are 4 um wide so that each head has enough contacts for it (0.3 mA a contact, SG13G2 Process Specification, table of maximum current densities). The unit tail of every logic cell uses the same 4 um emitter resistor for the same reason, and so that QREF matches it.
+
+## Layout
+
+| item | value |
+|---|---|
+| size | 83.04 x 30.24 um (173 sites), 2511.1 um2 |
+| floorplan | the long core resistors in columns at the left, the eight npn13G2 devices in one row over VB, the reference resistors at the right, the HV MOS devices under the VCC rail |
+| wiring | Metal2 risers and Metal3 trunks; Metal4 and Metal5 are free |
+| area against the kit | not compared: the plan names no kit cell for a bias generator |
+
+The npn13G2 PCell covers its emitters with a Metal2 strap of its own, so collector risers leave each device upwards, base risers downwards, and vertical wires pass the device row only in the gaps between devices.
+
+Point currents on the rails, at the largest supply current (tt, 125 C, 3.465 V):
+
+| rail | x (um) | current | from |
+|---|---|---|---|
+| VCC | 68.8 to 74.0, four risers | 1.9 mA | MOUT |
+| VCC | 60.0 to 61.5 | 0.9 mA at most | RCOLLECT, the buffer's current |
+| VCC | 64.7 | 0.24 mA | MSENSE |
+| VCC | 12.5 to 19.9 | 0.07 mA | the core mirror |
+| VEE | 78.5 to 82.5 | 1.9 mA | REMIT |
+| VEE | 58.7 | 0.7 mA | RPULL |
+| VEE | 0.8 to 3.3 | 0.3 mA | RSET and RCOMMON |
+
+The two 1.9 mA points are near the right edge, so the block's grid should drop a via stack on each rail within a few um of x = 70 to 82 um of the cell.
+
+## Measured
+
+All figures come from signoff's runs on the extracted netlist, with 32 unit tails on VB, each under a 3-level stack as in a cell (benches/bias.sp, benches/stress/cml_bias.sp): `signoff sim signoff/ufrez.toml bias`, `stress` and `headroom`, at commit "Power-up case of cml_bias on the pending list". The swing is the drop on a 150 ohm rppd load (w = 2 um, l = 0.89 um) of tail 1. The supply is the current cml_bias itself draws.
+
+| corner | VCC | T | VB | unit tail | swing | supply |
+|---|---|---|---|---|---|---|
+| tt | 3.3 V | 25 C | 1.2435 V | 1.848 mA | 276.4 mV | 2.91 mA |
+| tt | 3.135 V | -40 C | 1.2809 V | 1.792 mA | 270.5 mV | 2.79 mA |
+| tt | 3.135 V | 125 C | 1.1658 V | 1.848 mA | 274.1 mV | 3.01 mA |
+| tt | 3.465 V | -40 C | 1.2892 V | 1.841 mA | 277.8 mV | 2.84 mA |
+| tt | 3.465 V | 125 C | 1.1753 V | 1.900 mA | 281.9 mV | 3.07 mA |
+| ss | 3.135 V | 125 C | 1.1760 V | 1.682 mA | 268.1 mV | 2.85 mA |
+| ss | 3.135 V | -40 C | 1.2882 V | 1.634 mA | 264.9 mV | 2.58 mA |
+| ss | 3.465 V | -40 C | 1.2968 V | 1.678 mA | 272.0 mV | 2.63 mA |
+| ss | 3.465 V | 125 C | 1.1861 V | 1.731 mA | 275.8 mV | 2.92 mA |
+
+Over the 18 points of the run (tt and ss, each at 3.135, 3.3 and 3.465 V and at -40, 25 and 125 C) the swing stays between 264.9 and 281.9 mV. The tail current is lower at ss because res_wcs makes every rppd about 8 % larger (the term bench of cml_load_term), and the swing is what the bias holds.
+
+### Stack and headroom
+
+Each entry is the worst over both corners, each at 3.135 and 3.465 V and -40 and 125 C, with the point that gave it. The limits are Vce 1.4 V, Vcb 3.8 V, reverse Vbe 1.0 V, Ic/Nx 3.5 mA, and for headroom Vce at least 0.5 V and Vbc at most 0.3 V.
+
+| device | Vce, largest | Vcb, largest | reverse Vbe, largest | Ic/Nx, largest | Vce, least | Vbc, largest |
+|---|---|---|---|---|---|---|
+| QREF | 1.232 V (ss, -40 C, 3.135 V) | 0.303 V | forward | 0.942 mA (tt, 125 C, 3.465 V) | 0.914 V | -0.121 V |
+| QBUF | 1.184 V (tt, -40 C, 3.465 V) | 0.307 V | forward | 0.460 mA | 0.584 V (ss, 125 C, 3.135 V) | 0.184 V (ss, 125 C, 3.135 V) |
+| QPULL | 0.891 V | 0 V | forward | 0.353 mA | 0.741 V | 0 V |
+| QPTAT | 1.282 V (tt, -40 C, 3.465 V) | 0.548 V | forward | 0.007 mA | 0.778 V | -0.117 V |
+| QUNIT | 1.245 V (ss, 125 C, 3.135 V) | 0.597 V | forward | 0.028 mA | 1.151 V | -0.337 V |
+| QDROPPTAT | 0.790 V | 0 V | forward | 0.007 mA | 0.591 V | 0 V |
+| QDROPUNIT | 0.818 V | 0 V | forward | 0.028 mA | 0.641 V | 0 V |
+| QSTART | 1.207 V | 1.207 V | 0.467 V (ss, 125 C, 3.135 V) | below 1 nA | 0.737 V | -1.075 V |
+
+The largest Vce in the cell is 1.282 V, on QPTAT, and the least headroom is QBUF's 0.584 V of Vce at ss, 3.135 V and 125 C.
+
+## Open points
+
+- During a slow power-up at ss and -40 C, QREF's Vce passes 1.4 V (1.64 V at VCC = 1.74 V) and QUNIT's reaches 1.41 V at VCC = 2.37 V, because RSERIES drops little while the reference current is still small (`benches/review/bias_powerup.sp`, run by hand with ngspice). Inside the supply range every device holds its limits. The case stands in `signoff/pending`.
+- The spread of tail current along an extracted row of 32 tails is not measured yet; it needs the row cells.
+- Mismatch is not simulated.
+- Peaking inductors are left out, as in every Ufrez cell.
