@@ -15,6 +15,9 @@ foreach file [lsort [glob -nocomplain -directory $here *.test]] {
     lappend runs [list tclsh $file]
 }
 foreach file [lsort [glob -nocomplain -directory [file join $here magic] *.tcl]] {
+    if {[file tail $file] eq "setup.tcl"} {
+        continue
+    }
     lappend runs [list magic -dnull -noconsole -rcfile $magicrc $file]
 }
 if {![llength $runs]} {

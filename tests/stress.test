@@ -230,7 +230,7 @@ test output-count {a device count unlike the netlist's fails} -body {
 # inputs
 test measure-no-fixture {a cell without a fixture fails} -body {
     fails {ufrez::stress::measure [file join $cases stress_hand netlist.spice] $header \
-        [file join $cases stress_sign] [file join $scratch nofixture]} {*no stress fixture*stress_hand.sp*}
+        [file join $cases stress_sign] [file join $scratch nofixture]} {*cannot read stress fixture*stress_hand.sp*}
 } -result failed
 
 test measure-no-netlist {an unreadable netlist fails} -body {
@@ -312,7 +312,7 @@ test script-failure {the script exits 1 with a message when a fixture is missing
     set status [catch {exec env SIGNOFF_NETLIST=[file join $cases stress_hand netlist.spice] \
         SIGNOFF_HEADER=$header SIGNOFF_DIR=[file join $scratch script_failure] \
         tclsh [file join $root tcl ufrez stress.tcl] [file join $cases stress_sign]} message options]
-    list $status [lindex [dict get $options -errorcode] 0] [string match {*no stress fixture*} $message]
+    list $status [lindex [dict get $options -errorcode] 0] [string match {*cannot read stress fixture*} $message]
 } -result {1 CHILDSTATUS 1}
 
 file delete -force $scratch

@@ -284,15 +284,21 @@ proc ufrez::spice::instance {card} {
         subckt [lindex $words end] parameters $parameters]
 }
 
-# Every .subckt of a file: a dict from the name as written to its ports
-# and its X instances
-proc ufrez::spice::read_netlist {file} {
+# A whole text file, or an error naming what it was meant to be
+proc ufrez::spice::read_text {file what} {
     if {![file isfile $file] || ![file readable $file]} {
-        error "ufrez::spice: cannot read netlist $file"
+        error "ufrez::spice: cannot read $what $file"
     }
     set handle [open $file]
     set text [read $handle]
     close $handle
+    return $text
+}
+
+# Every .subckt of a file: a dict from the name as written to its ports
+# and its X instances
+proc ufrez::spice::read_netlist {file} {
+    set text [read_text $file netlist]
 
     set netlist [dict create]
     set current {}

@@ -53,15 +53,6 @@ proc ufrez::stress::cells {netlist} {
     return $cells
 }
 
-proc ufrez::stress::read_fixture {file} {
-    if {![file isfile $file] || ![file readable $file]} {
-        error "no stress fixture $file"
-    }
-    set handle [open $file]
-    set text [read $handle]
-    close $handle
-    return $text
-}
 
 # The fixture's xdut nodes by the cell's ports, all lower case
 proc ufrez::stress::fixture_ports {text file cell ports} {
@@ -207,7 +198,7 @@ proc ufrez::stress::measure {netlist_file header fixtures folder} {
     set results {}
     foreach cell [cells $netlist] {
         set fixture [file join $fixtures $cell.sp]
-        set text [read_fixture $fixture]
+        set text [ufrez::spice::read_text $fixture {stress fixture}]
         set ports [fixture_ports $text $fixture $cell [dict get $netlist $cell ports]]
         set devices [ufrez::spice::npn_instances $netlist_file $cell]
         set deck [ufrez::spice::write_deck [file join $folder $cell] $cell \

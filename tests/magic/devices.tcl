@@ -1,13 +1,7 @@
 # Device procedures, run inside Magic with the kit's tech (Magic sources
 # only .tcl files given on its command line)
 
-package require tcltest
-namespace import ::tcltest::*
-
-set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-lappend auto_path [file join $root tcl]
-package require ufrez::layout
-set ufrez::devices::device_dir [file join $root build devices]
+source [file join [file dirname [file normalize [info script]]] setup.tcl]
 
 proc on_grid {values} {
     foreach value $values {

@@ -1,13 +1,7 @@
 # The 72-track height against rzgen, the tallest cell: its devices at the
 # starting sizes, three npn13G2 tiers and the resistors, with no wiring
 
-package require tcltest
-namespace import ::tcltest::*
-
-set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-lappend auto_path [file join $root tcl]
-package require ufrez::layout
-set ufrez::devices::device_dir [file join $root build devices]
+source [file join [file dirname [file normalize [info script]]] setup.tcl]
 
 namespace eval fit {
     variable low [set ufrez::template::rail_inner]
