@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed twice before any cell was drawn. The first review gave findings R1 to R10 (Design review of the architecture). The second, by reading the plan and the specification, gave five cases, S1 to S5 here. This table keeps each finding with the case that fails, its severity, the fix that the plan or the library now carries, and the test or run that covers it. A part that is not built yet says so, with the issue where it will be built where one exists, and its open item stands in ``signoff/pending``.
+Two reviews of the plan came before any cell was drawn. The first gave findings R1 to R10 (Design review of the architecture). The second, by reading the plan and the specification, gave five cases, S1 to S5 here. This table keeps each finding with the case that fails, its severity, the fix that the plan or the library now carries, and the test or run that covers it. A part that is not built yet says so, with the issue where it will be built where one exists, and its open item stands in ``signoff/pending``.
 
 First review
 ------------

@@ -34,7 +34,7 @@ if {[catch {
     ufrez::template::finish
     file mkdir [file dirname $gds_file] [file dirname $lef_file]
     gds write $gds_file
-    lef write $lef_file -toplayer
+    lef write $lef_file
 } message]} {
     ufrez_build_fail "$cell: $message\n$::errorInfo"
 }

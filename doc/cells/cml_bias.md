@@ -6,7 +6,7 @@ cml_bias drives the VB rail of a row of up to 32 unit tails. A unit tail is an n
 
 | pin | direction | layer | description |
 |---|---|---|---|
-| VB | output | Metal3 rail, track 6 (y = 2.52 um), the full cell width | tail bias of the row |
+| VB | inout, driven by this cell | Metal3 rail, track 6 (y = 2.52 um), the full cell width | tail bias of the row |
 | VCC | inout, power | Metal1 rail, top edge | supply, 3.3 V (3.135 to 3.465 V) |
 | VEE | inout, ground | Metal1 rail, bottom edge | ground and substrate |
 
