@@ -99,7 +99,7 @@ The second review's cases came from reading the plan. Each was checked with the 
      - With a reference current that follows VCC - 2 Vbe, the swing falls under 0.25 V at 3.135 V and -40 C and passes 0.30 V at 3.465 V and 125 C.
      - high
      - cml_bias takes its reference current from a bandgap-like voltage over an rppd resistor, so the swing of a unit tail into an rppd load no longer follows VCC or Vbe.
-     - The case held for the plan's circuit (``benches/review/bias_plan_*.sp``): 0.245 V at ss, 3.135 V and -40 C, and 0.353 V at tt, 3.465 V and 125 C. The project's row ``bias_swing`` (0.25 to 0.30 V, at tt and ss, each at 3.135, 3.3 and 3.465 V and -40, 25 and 125 C) now holds on the extracted cml_bias, from 0.265 to 0.282 V.
+     - The case held for the plan's circuit (``benches/review/bias_plan_*.sp``): 0.245 V at ss, 3.135 V and -40 C, and 0.357 V at tt, 3.465 V and 125 C, with the same 32 loaded unit tails as the bias bench. The project's row ``bias_swing`` (0.25 to 0.30 V, at tt and ss, each at 3.135, 3.3 and 3.465 V and -40, 25 and 125 C) now holds on the extracted cml_bias, from 0.265 to 0.285 V.
    * - S5
      - The GA pins drive the gain quad's bases, which must sit within about 0.3 V of VCC to keep the L2 D pair's Vbc at 0.3 V or less, so a source feeding current into a pin has at most that much headroom. An ideal bench source hides it.
      - medium

@@ -6,7 +6,7 @@ cml_bias power-up: VCC swept slowly from 0 to 3.465 V at ss and -40 C
 .option temp=-40
 
 .subckt unit_stack vb vcc vee
-xrload vcc out vee rppd w=2u l=0.89u
+xrload vcc out vee rppd w=4u l=2.04u
 xqupper out vcc mid vee npn13G2 Nx=2
 xqfollow vcc vcc l2 vee npn13G2 Nx=2
 xrfollow l2 vee vee rppd w=1u l=9u

@@ -4,7 +4,7 @@ xdut vb vcc 0 cml_bias
 vcc vcc 0 {vdd}
 
 .subckt unit_stack vb vcc vee
-xrload vcc out vee rppd w=2u l=0.89u
+xrload vcc out vee rppd w=4u l=2.04u
 xqupper out vcc mid vee npn13G2 Nx=2
 xqfollow vcc vcc l2 vee npn13G2 Nx=2
 xrfollow l2 vee vee rppd w=1u l=9u

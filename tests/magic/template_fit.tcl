@@ -38,7 +38,7 @@ ufrez::template::begin rzgen_fit 160
 set y1 [expr {$fit::low + 3.33}]
 fit::row $y1 {
     {npn XQGT 3} {npn XQMT 2}
-    {rppd XREG 1.5 0.5} {rppd XREM 1 0.5} {rppd XRSG 2 0.5} {rppd XRSM 2 0.5}
+    {rppd XREG 6 2.82} {rppd XREM 4 2.82} {rppd XRSG 4 1.27} {rppd XRSM 4 1.27}
 }
 
 # tier 2: both degenerated D pairs and the GA diodes
@@ -56,7 +56,7 @@ set right [fit::row $y3 {
 }]
 set loads_y [expr {$y3 + 3.78 + 0.6}]
 foreach name {XRL XRLN} x {10 20} {
-    lappend fit::placed [ufrez::devices::rppd $name 2 0.9 $x $loads_y]
+    lappend fit::placed [ufrez::devices::rppd $name 6 2.04 $x $loads_y]
 }
 
 proc fit::overlaps {a b} {

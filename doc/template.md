@@ -27,10 +27,10 @@ Horizontal tracks are numbered from the VEE edge at a pitch of 0.42 um, track k 
 
 rzgen is the tallest cell of the plan: two tails, two degenerated D pairs with their GA diodes, and two quads, which are three tiers of npn13G2 devices, plus the loads. Before drawing any cell we placed its devices at the starting sizes, without wiring, in a Magic run (`tests/magic/template_fit.tcl`, part of `make test`): 16 npn13G2 devices of Nx 1 to 3 in three tiers, each tier 7.11 um high with the PCell's substrate ring, and 10 rppd resistors. The run printed
 
-    template fit: 16 npn13G2 in three tiers and 10 rppd, top device edge at 24.95 um,
+    template fit: 16 npn13G2 in three tiers and 10 rppd, top device edge at 26.09 um,
     rail edge at 28.98 um, widest tier ends at 73.40 um
 
-so every device lies between the inner edges of the two rails with 4.03 um to spare, no two devices overlap, and rzgen will be about 74 um wide. The 72-track height therefore stands as the plan sets it, with both rails 1.26 um wide inside each cell.
+so every device lies between the inner edges of the two rails with 2.89 um to spare, no two devices overlap, and rzgen will be about 74 um wide. The resistors there already have the widths that their currents need: emitter, split and load resistors 4 to 6 um wide, so that each head has enough contacts at 0.3 mA a contact. The 72-track height therefore stands as the plan sets it, with both rails 1.26 um wide inside each cell.
 
 ## Devices
 

@@ -70,21 +70,21 @@ The two 1.9 mA points are near the right edge, so the block's grid should drop a
 
 ## Measured
 
-All figures come from signoff's runs on the extracted netlist, with 32 unit tails on VB, each under a 3-level stack as in a cell (benches/bias.sp, benches/stress/cml_bias.sp): `signoff sim signoff/ufrez.toml bias`, `stress` and `headroom`, at commit "Power-up case of cml_bias on the pending list". The swing is the drop on a 150 ohm rppd load (w = 2 um, l = 0.89 um) of tail 1. The supply is the current cml_bias itself draws.
+All figures come from signoff's runs on the extracted netlist, with 32 unit tails on VB, each under a 3-level stack as in a cell (benches/bias.sp, benches/stress/cml_bias.sp): `signoff sim signoff/ufrez.toml bias`, `stress` and `headroom`, at commit "Loads of the benches at the width their current needs". The swing is the drop on a 150 ohm rppd load of tail 1, drawn 4 um wide (l = 2.04 um) as a load carrying 2 mA must be for its contacts. The supply is the current cml_bias itself draws.
 
 | corner | VCC | T | VB | unit tail | swing | supply |
 |---|---|---|---|---|---|---|
-| tt | 3.3 V | 25 C | 1.2435 V | 1.848 mA | 276.4 mV | 2.91 mA |
-| tt | 3.135 V | -40 C | 1.2809 V | 1.792 mA | 270.5 mV | 2.79 mA |
-| tt | 3.135 V | 125 C | 1.1658 V | 1.848 mA | 274.1 mV | 3.01 mA |
-| tt | 3.465 V | -40 C | 1.2892 V | 1.841 mA | 277.8 mV | 2.84 mA |
-| tt | 3.465 V | 125 C | 1.1753 V | 1.900 mA | 281.9 mV | 3.07 mA |
-| ss | 3.135 V | 125 C | 1.1760 V | 1.682 mA | 268.1 mV | 2.85 mA |
-| ss | 3.135 V | -40 C | 1.2882 V | 1.634 mA | 264.9 mV | 2.58 mA |
-| ss | 3.465 V | -40 C | 1.2968 V | 1.678 mA | 272.0 mV | 2.63 mA |
-| ss | 3.465 V | 125 C | 1.1861 V | 1.731 mA | 275.8 mV | 2.92 mA |
+| tt | 3.3 V | 25 C | 1.2435 V | 1.848 mA | 275.7 mV | 2.91 mA |
+| tt | 3.135 V | -40 C | 1.2809 V | 1.792 mA | 267.6 mV | 2.79 mA |
+| tt | 3.135 V | 125 C | 1.1658 V | 1.848 mA | 277.1 mV | 3.01 mA |
+| tt | 3.465 V | -40 C | 1.2892 V | 1.841 mA | 274.9 mV | 2.84 mA |
+| tt | 3.465 V | 125 C | 1.1753 V | 1.900 mA | 285.0 mV | 3.07 mA |
+| ss | 3.135 V | 125 C | 1.1760 V | 1.682 mA | 273.8 mV | 2.85 mA |
+| ss | 3.135 V | -40 C | 1.2882 V | 1.634 mA | 265.1 mV | 2.58 mA |
+| ss | 3.465 V | -40 C | 1.2968 V | 1.678 mA | 272.2 mV | 2.63 mA |
+| ss | 3.465 V | 125 C | 1.1861 V | 1.731 mA | 281.7 mV | 2.92 mA |
 
-Over the 18 points of the run (tt and ss, each at 3.135, 3.3 and 3.465 V and at -40, 25 and 125 C) the swing stays between 264.9 and 281.9 mV. The tail current is lower at ss because res_wcs makes every rppd about 8 % larger (the term bench of cml_load_term), and the swing is what the bias holds.
+Over the 18 points of the run (tt and ss, each at 3.135, 3.3 and 3.465 V and at -40, 25 and 125 C) the swing stays between 265.1 and 285.0 mV. The tail current is lower at ss because res_wcs makes every rppd about 8 % larger (the term bench of cml_load_term), and the swing is what the bias holds.
 
 ### Stack and headroom
 
