@@ -29,7 +29,6 @@ set ufrez::devices::device_dir $device_dir
 random seed 1
 
 if {[catch {
-    ufrez::wiring::reset
     source $source
     ufrez::template::finish
     file mkdir [file dirname $gds_file] [file dirname $lef_file]

@@ -74,7 +74,7 @@ proc ufrez::template::begin {name sites} {
     snap internal
 
     # rails
-    ufrez::wiring::forget
+    ufrez::wiring::reset
     ufrez::wiring::net_box VEE metal1 0 0 $width $rail_inner
     ufrez::wiring::net_box VCC metal1 0 [expr {$height - $rail_inner}] $width $height
 

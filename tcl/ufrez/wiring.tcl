@@ -1,7 +1,7 @@
 # Ufrez wiring: metal boxes, via stacks and labelled ports
 
 namespace eval ufrez::wiring {
-    namespace export rect hwire vwire via_stack label_port pin
+    namespace export rect via_stack label_port net_box net_h net_v net_via net_via_box connect
     namespace path {::tcl::mathop ::tcl::mathfunc}
 
     variable layers {metal1 metal2 metal3 metal4 metal5}
@@ -29,18 +29,6 @@ proc ufrez::wiring::rect {layer x1 y1 x2 y2} {
     ufrez::template::box_um $x1 $y1 $x2 $y2
     paint $layer
     return [list $x1 $y1 $x2 $y2]
-}
-
-# horizontal wire of width w centred on y
-proc ufrez::wiring::hwire {layer x1 x2 y w} {
-    set h [expr {$w / 2.0}]
-    return [rect $layer [min $x1 $x2] [expr {$y - $h}] [max $x1 $x2] [expr {$y + $h}]]
-}
-
-# vertical wire of width w centred on x
-proc ufrez::wiring::vwire {layer x y1 y2 w} {
-    set h [expr {$w / 2.0}]
-    return [rect $layer [expr {$x - $h}] [min $y1 $y2] [expr {$x + $h}] [max $y1 $y2]]
 }
 
 # Via stack over a box from metal `from` up to metal `to`. Magic fills each
@@ -83,21 +71,6 @@ proc ufrez::wiring::label_port {name layer box {class inout} {use signal}} {
     return $box
 }
 
-# A signal pin: Metal2 on vertical track k, from y1 to y2, joined by via1
-# cuts to the Metal1 below over y1 to y2.
-proc ufrez::wiring::pin {name k y1 y2 {class inout} {width 0.38}} {
-    set x [ufrez::template::pin_x $k]
-    set h [expr {$width / 2.0}]
-    set box [rect metal2 [expr {$x - $h}] $y1 [expr {$x + $h}] $y2]
-    rect metal1 [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
-    via_stack metal1 metal2 {*}$box
-    return [label_port $name metal2 $box $class signal]
-}
-
-proc ufrez::wiring::reset {} {
-    variable port_index
-    set port_index 0
-}
 
 # Net-aware drawing: every box is kept with its net, and a box that comes
 # nearer than the layer's spacing to another net's box is an error, so a
@@ -108,9 +81,12 @@ namespace eval ufrez::wiring {
     variable drawn {}
 }
 
-proc ufrez::wiring::forget {} {
+# a new cell: ports numbered from 1 and no boxes kept
+proc ufrez::wiring::reset {} {
     variable drawn
+    variable port_index
     set drawn {}
+    set port_index 0
 }
 
 proc ufrez::wiring::near {a b gap} {
@@ -195,22 +171,4 @@ proc ufrez::wiring::connect {net y points {w 0.38}} {
     if {[max {*}$xs] - [min {*}$xs] > 1e-6} {
         net_h $net metal3 [min {*}$xs] [max {*}$xs] $y $w
     }
-}
-
-# Two points of one net straight above each other, joined on Metal2
-proc ufrez::wiring::link {net a b {w 0.38}} {
-    lassign $a ax ay abox
-    lassign $b bx by bbox
-    if {abs($ax - $bx) > 1e-6} {
-        error "ufrez::wiring::link: $net points $a and $b are not above each other"
-    }
-    foreach point [list $a $b] {
-        lassign $point px py box
-        if {$box eq ""} {
-            net_via $net metal1 metal2 $px $py
-        } else {
-            net_via_box $net metal1 metal2 {*}$box
-        }
-    }
-    net_v $net metal2 $ax $ay $by $w
 }
