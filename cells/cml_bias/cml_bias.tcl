@@ -31,22 +31,29 @@ foreach name $names {
     set x [expr {$x + $pitch}]
 }
 
+# riser slots across a device: left, middle and right
+proc slot_x {name slot} {
+    upvar #0 xe xe
+    return [expr {$xe($name) + [dict get {L -0.55 M 0.9 R 2.45} $slot]}]
+}
+
 # The PCell's emitter strap covers the middle of the device on Metal2, so
 # collector risers leave upwards, base risers downwards, and emitters take
 # via2 or a riser from the strap itself.
 proc npn_at {name terminal slot} {
-    upvar #0 xe xe ye ye
-    set x [expr {$xe($name) + [dict get {L -0.55 M 0.9 R 2.45} $slot]}]
+    upvar #0 ye ye
+    set x [slot_x $name $slot]
     switch $terminal {
         C {return [pad $x [expr {$ye + 1.24}]]}
         B {return [pad $x [expr {$ye - 1.21}]]}
+        default {error "npn_at: $terminal is no collector or base"}
     }
 }
 
-# emitter strap to a Metal2 riser at slot, or to Metal3 by via2
+# a Metal2 riser from the emitter strap at slot up or down to y2
 proc emitter_riser {name slot y2 {w 0.38}} {
-    upvar #0 xe xe ye ye emitter emitter
-    set x [expr {$xe($name) + [dict get {L -0.55 M 0.9 R 2.45} $slot]}]
+    upvar #0 ye ye emitter emitter
+    set x [slot_x $name $slot]
     net_v $emitter($name) metal2 $x $ye $y2 $w
     return $x
 }
@@ -161,7 +168,7 @@ connect mirror 27.46 [list [npn_at XQDROPPTAT C M] [column $mmirror D 0 bottom] 
 connect mirror 3.55 [list [npn_at XQSTART B M] [list 49.5 3.55 {} m2]]
 net_v mirror metal2 49.5 3.55 27.46
 net_via mirror metal2 metal3 49.5 27.46
-net_h mirror metal3 [expr {$xe(XQDROPPTAT) + 0.9}] 49.5 27.46
+net_h mirror metal3 [slot_x XQDROPPTAT M] 49.5 27.46
 
 # drive and bandgap
 set start_emitter [emitter_riser XQSTART R 15.5]
@@ -179,7 +186,7 @@ connect ptatcol 8.4 [list [list $drop_emitter 8.4 {} m2] \
 set unit_emitter [emitter_riser XQDROPUNIT R 8.4]
 connect unitcol 8.4 [list [npn_at XQUNIT C M] \
     [list $unit_emitter 8.4 {} m2]]
-set ptat_x [expr {$xe(XQPTAT) + 0.9}]
+set ptat_x [slot_x XQPTAT M]
 net_via ptatemit metal2 metal3 $ptat_x $ye
 net_h ptatemit metal3 5.0 $ptat_x $ye
 lassign [dict get $rdelta R2] xd yd
@@ -228,7 +235,7 @@ set right [expr {$xs + 1.8}]
 net_box X metal2 [lindex [lindex $out_drain end 2] 2] 17.31 $right 18.31
 net_box X metal2 [expr {$xs - 0.5}] [expr {$ys1 - 0.145}] [expr {$xs + 0.5}] 18.31
 net_via_box X metal1 metal2 [expr {$xs - 1.8}] [expr {$ys1 - 0.145}] $right [expr {$ys1 + 0.145}]
-set xc [expr {$xe(XQREF) + 0.9}]
+set xc [slot_x XQREF M]
 net_via_box refcol metal1 metal2 [expr {$xc - 1.5}] [expr {$ye + 1.05}] [expr {$xc + 1.5}] [expr {$ye + 1.43}]
 net_box refcol metal2 [expr {$xc - 1.5}] [expr {$ye + 1.05}] $right [expr {$ys2 + 0.145}]
 net_via_box refcol metal1 metal2 [expr {$xs - 1.8}] [expr {$ys2 - 0.145}] $right [expr {$ys2 + 0.145}]

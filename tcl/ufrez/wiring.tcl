@@ -6,10 +6,10 @@ namespace eval ufrez::wiring {
 
     variable layers {metal1 metal2 metal3 metal4 metal5}
 
-    # cut layer joining metal N to metal N + 1, and the least square that
-    # holds one cut with its enclosures
+    # cut layer joining metal N to metal N + 1, and the least side of a pad
+    # that holds one cut with its enclosures on two sides
     variable cuts {via1 via2 via3 via4}
-    variable cut_square 0.38
+    variable least_pad 0.2
 
     variable port_index 0
 }
@@ -36,7 +36,7 @@ proc ufrez::wiring::rect {layer x1 y1 x2 y2} {
 proc ufrez::wiring::via_stack {from to x1 y1 x2 y2} {
     variable layers
     variable cuts
-    variable cut_square
+    variable least_pad
     check_layer $from
     check_layer $to
     set low [lsearch $layers $from]
@@ -44,11 +44,8 @@ proc ufrez::wiring::via_stack {from to x1 y1 x2 y2} {
     if {$high <= $low} {
         error "ufrez::wiring::via_stack: $to is not above $from"
     }
-    if {$x2 - $x1 < $cut_square - 1e-9 || $y2 - $y1 < $cut_square - 1e-9} {
-        # a thin pad still takes one cut where the metals enclose it
-        if {$x2 - $x1 < 0.2 - 1e-9 || $y2 - $y1 < 0.2 - 1e-9} {
-            error "ufrez::wiring::via_stack: box $x1 $y1 $x2 $y2 holds no cut (needs $cut_square um square)"
-        }
+    if {$x2 - $x1 < $least_pad - 1e-9 || $y2 - $y1 < $least_pad - 1e-9} {
+        error "ufrez::wiring::via_stack: box $x1 $y1 $x2 $y2 holds no cut (each side needs $least_pad um)"
     }
     for {set level $low} {$level < $high} {incr level} {
         ufrez::template::box_um $x1 $y1 $x2 $y2
@@ -125,15 +122,8 @@ proc ufrez::wiring::net_v {net layer x y1 y2 {w 0.3}} {
 
 # square via stack of side `size` centred on (x, y), from metal `from` up to `to`
 proc ufrez::wiring::net_via {net from to x y {size 0.38}} {
-    variable layers
     set h [expr {$size / 2.0}]
-    set box [list [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]]
-    set low [lsearch $layers $from]
-    set high [lsearch $layers $to]
-    for {set level $low} {$level <= $high} {incr level} {
-        net_box $net [lindex $layers $level] {*}$box
-    }
-    return [via_stack $from $to {*}$box]
+    return [net_via_box $net $from $to [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]]
 }
 
 # rectangular via stack over a box, for pads narrower than a square
