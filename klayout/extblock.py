@@ -8,6 +8,14 @@ import sys
 
 import pya
 
+
+# KLayout 0.30 exits 0 on sys.exit("text") and prints nothing, so a guard
+# writes its own message and exits 1.
+def fail(message):
+    sys.stderr.write("extblock.py: %s\n" % message)
+    sys.exit(1)
+
+
 POLYRES = (128, 0)
 PSD = (14, 0)
 SALBLOCK = (28, 0)
@@ -25,10 +33,10 @@ for cell in layout.each_cell():
     if polyres is None or cell.shapes(polyres).is_empty():
         continue
     if psd is None or salblock is None:
-        sys.exit("extblock.py: %s has PolyRes but no pSD or SalBlock" % cell.name)
+        fail("%s has PolyRes but no pSD or SalBlock" % cell.name)
     region = pya.Region(cell.shapes(psd)) + pya.Region(cell.shapes(salblock))
     if region.is_empty():
-        sys.exit("extblock.py: resistor cell %s has no pSD or SalBlock" % cell.name)
+        fail("resistor cell %s has no pSD or SalBlock" % cell.name)
     cell.shapes(extblock).insert(region.merged())
 
 layout.write(dst)

@@ -9,9 +9,17 @@ import sys
 
 import pya
 
+
+# KLayout 0.30 exits 0 on sys.exit("text") and prints nothing, so a guard
+# writes its own message and exits 1.
+def fail(message):
+    sys.stderr.write("merge.py: %s\n" % message)
+    sys.exit(1)
+
+
 names = cells.split()
 if not names:
-    sys.exit("merge.py: no cells given")
+    fail("no cells given")
 
 options = pya.LoadLayoutOptions()
 options.cell_conflict_resolution = pya.LoadLayoutOptions.RenameCell
@@ -20,12 +28,12 @@ library = pya.Layout()
 for name in names:
     path = os.path.join(folder, name + ".gds")
     if not os.path.isfile(path):
-        sys.exit("merge.py: no GDS for cell %s (%s)" % (name, path))
+        fail("no GDS for cell %s (%s)" % (name, path))
     library.read(path, options)
     if library.cell(name) is None:
-        sys.exit("merge.py: %s holds no cell %s" % (path, name))
+        fail("%s holds no cell %s" % (path, name))
 
 tops = sorted(cell.name for cell in library.top_cells())
 if tops != sorted(names):
-    sys.exit("merge.py: top cells %s are not the cells %s" % (tops, sorted(names)))
+    fail("top cells %s are not the cells %s" % (tops, sorted(names)))
 library.write(out)

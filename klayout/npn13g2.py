@@ -9,6 +9,14 @@ import sys
 
 import pya
 
+
+# KLayout 0.30 exits 0 on sys.exit("text") and prints nothing, so a guard
+# writes its own message and exits 1.
+def fail(message):
+    sys.stderr.write("npn13g2.py: %s\n" % message)
+    sys.exit(1)
+
+
 DBU_UM = 0.001
 
 
@@ -27,7 +35,7 @@ def write_device(folder, nx):
     top = layout.create_cell(name)
     pcell = layout.create_cell("npn13G2", "SG13_dev", {"Nx": nx})
     if pcell is None:
-        sys.exit("npn13g2.py: the kit's library SG13_dev has no PCell npn13G2")
+        fail("no PCell npn13G2 in library SG13_dev (KLAYOUT_PATH must hold the kit's libs.tech/klayout)")
     top.insert(pya.CellInstArray(pcell.cell_index(), pya.Trans()))
     top.flatten(True)
 
@@ -38,7 +46,7 @@ def write_device(folder, nx):
         if shape.is_text() and shape.text.string in ("C", "B", "E"):
             labels[shape.text.string] = shape.text.trans.disp
     if sorted(labels) != ["B", "C", "E"]:
-        sys.exit("npn13g2.py: %s lacks a C, B or E label" % name)
+        fail("%s lacks a C, B or E label" % name)
 
     pins = {"C": [], "B": [], "E": []}
     for polygon in metal1.each():
@@ -50,13 +58,13 @@ def write_device(folder, nx):
         else:
             pins["E"].append(box)
     if len(pins["C"]) != 1 or len(pins["B"]) != 1 or len(pins["E"]) != nx:
-        sys.exit("npn13g2.py: %s has %d collector, %d base and %d emitter pads"
+        fail("%s has %d collector, %d base and %d emitter pads"
                  % (name, len(pins["C"]), len(pins["B"]), len(pins["E"])))
 
     # the PCell joins the emitters on Metal2 itself, with its own via1 cuts
     metal2 = pya.Region(top.shapes(layout.layer(10, 0))).merged()
     if metal2.count() != 1:
-        sys.exit("npn13g2.py: %s has %d Metal2 shapes, not one emitter strap" % (name, metal2.count()))
+        fail("%s has %d Metal2 shapes, not one emitter strap" % (name, metal2.count()))
 
     layout.write(os.path.join(folder, name + ".gds"))
     with open(os.path.join(folder, name + ".pins"), "w") as out:
