@@ -5,18 +5,22 @@ SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 .DELETE_ON_ERROR:
 
-ifeq ($(strip $(PDK_ROOT)),)
-$(error PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2)
-endif
-KIT := $(PDK_ROOT)/ihp-sg13g2
-ifeq ($(wildcard $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc),)
-$(error PDK_ROOT=$(PDK_ROOT) holds no ihp-sg13g2 kit)
-endif
-
 # every cell of release 1, and those drawn so far
 PLANNED := cml_bias cml_load_term cml_latch amux2 rzgen rzsum rzmux2
 CELLS ?= cml_bias cml_load_term
+KIT := $(PDK_ROOT)/ihp-sg13g2
 
+# every goal but clean needs the kit and a list of drawn cells
+ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2)
+endif
+ifeq ($(wildcard $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc),)
+$(error PDK_ROOT=$(PDK_ROOT) holds no ihp-sg13g2 kit)
+endif
+ifeq ($(strip $(CELLS)),)
+$(error CELLS is empty: name at least one of $(PLANNED))
+endif
 unknown := $(filter-out $(PLANNED),$(CELLS))
 ifneq ($(unknown),)
 $(error unknown cell: $(unknown) (release 1 has $(PLANNED)))
@@ -25,11 +29,16 @@ unsourced := $(strip $(foreach cell,$(CELLS),$(if $(wildcard cells/$(cell)/$(cel
 ifneq ($(unsourced),)
 $(error no layout source cells/CELL/CELL.tcl for cell: $(unsourced))
 endif
+endif
 
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 KLAYOUT := KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz
 NX := 1 2 3 4
+
+# The kit's PCell library writes and deletes a fixed $TMPDIR/via_stack_code_pre.py
+# whenever KLayout starts, so every recipe gets a temporary folder of its own.
+TMP := $(abspath build/tmp)
 
 DEVICES := $(foreach n,$(NX),build/devices/npn13G2_Nx$(n).gds)
 LAYOUT_TCL := $(wildcard tcl/ufrez/template.tcl tcl/ufrez/devices.tcl tcl/ufrez/wiring.tcl tcl/ufrez/build.tcl)
@@ -42,25 +51,28 @@ all: build/gds/ufrez.gds $(CELL_LEF)
 
 devices: $(DEVICES)
 
+cells: $(CELL_GDS) $(CELL_LEF)
+
 $(DEVICES) &: klayout/npn13g2.py
 	@echo "devices: npn13G2 Nx $(NX) from the kit's PCell"
-	@mkdir -p build/devices
-	$(KLAYOUT) -rd out=build/devices -rd nx="$(NX)" -r klayout/npn13g2.py
+	@mkdir -p build/devices $(TMP)/devices
+	TMPDIR=$(TMP)/devices $(KLAYOUT) -rd out=build/devices -rd nx="$(NX)" -r klayout/npn13g2.py
 
 # each cell's source is cells/CELL/CELL.tcl
 .SECONDEXPANSION:
 build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.tcl $(LAYOUT_TCL) $(DEVICES)
 	@echo "$$(date +%T) $*: start"
-	@mkdir -p build/gds build/lef build/log
-	$(MAGIC) tcl/ufrez/build.tcl $* build/devices build/gds/$*.magic.gds build/lef/$*.lef \
+	@mkdir -p build/gds build/lef build/log $(TMP)/$*
+	TMPDIR=$(TMP)/$* $(MAGIC) tcl/ufrez/build.tcl $* build/devices build/gds/$*.magic.gds build/lef/$*.lef \
 		> build/log/$*.magic.log 2>&1 || { tail -n 20 build/log/$*.magic.log; exit 1; }
-	$(KLAYOUT) -rd src=build/gds/$*.magic.gds -rd dst=build/gds/$*.gds -r klayout/extblock.py
+	TMPDIR=$(TMP)/$* $(KLAYOUT) -rd src=build/gds/$*.magic.gds -rd dst=build/gds/$*.gds -r klayout/extblock.py
 	@rm -f build/gds/$*.magic.gds
 	@echo "$$(date +%T) $*: done"
 
 build/gds/ufrez.gds: $(CELL_GDS) klayout/merge.py
 	@echo "$$(date +%T) ufrez.gds: $(CELLS)"
-	$(KLAYOUT) -rd out=$@ -rd cells="$(CELLS)" -rd folder=build/gds -r klayout/merge.py
+	@mkdir -p $(TMP)/merge
+	TMPDIR=$(TMP)/merge $(KLAYOUT) -rd out=$@ -rd cells="$(CELLS)" -rd folder=build/gds -r klayout/merge.py
 
 # copy the rebuilt LEF over the committed one after a deliberate change
 views: $(CELL_LEF)
