@@ -145,6 +145,14 @@ test headroom-missing-value {a result without a headroom value fails} -body {
     fails {ufrez::stress::worst [list [dict remove [mild xa vbc 0] vbc]] headroom} {*xa: no vbc*}
 } -result failed
 
+test pick-not-finite {an overflow or a non-finite value fails in the picking, the largest double does not} -body {
+    set outcomes {}
+    foreach value {1e999 -1e999 Inf nan} {
+        lappend outcomes [fails {ufrez::stress::pick [list [mild xa vce 1.0] [mild xb vce $value]] vce max} "*xb: vce is not a number: '$value'"]
+    }
+    lappend outcomes [dict get [ufrez::stress::pick [list [mild xa vce 1.0] [mild xb vce 1.7976931348623157e308]] vce max] device]
+} -result {failed failed failed failed xb}
+
 test pick-ties {the first of equal values wins, in both directions} -body {
     set first [mild xfirst vbc 0.2]
     set second [mild xsecond vbc 0.2]
@@ -225,6 +233,35 @@ test output-error-line {an Error line fails} -body {
 
 test output-count {a device count unlike the netlist's fails} -body {
     fails {ufrez::stress::read_output $good cml_test [lrange $two_devices 0 0]} {*counts 2*netlist 1*}
+} -result failed
+
+test output-count-whole {a device count that is not written as a whole number fails} -body {
+    set outcomes {}
+    foreach {count pattern} {
+        2.0 {*device count '2.0' is not a whole number*}
+        2e0 {*device count '2e0' is not a whole number*}
+        -2 {*device count '-2' is not a whole number*}
+        +2 {*device count '+2' is not a whole number*}
+        02 {*devices is not a number: '02'*}
+    } {
+        set output [string map [list {devices 2} "devices $count"] $good]
+        lappend outcomes [fails {ufrez::stress::read_output $output cml_test $two_devices} $pattern]
+    }
+    set outcomes
+} -result {failed failed failed failed failed}
+
+test output-count-zero {a cell with no npn13G2 counts 0} -body {
+    ufrez::stress::read_output "stress_cell cml_test devices 0\nufrez_deck_done\n" cml_test {}
+} -result {}
+
+test output-not-finite {a device value that overflows to Inf fails} -body {
+    list [fails {ufrez::stress::read_output [string map {1.02 1e999} $good] cml_test $two_devices} {*vce is not a number*}] \
+        [fails {ufrez::stress::read_output [string map {-0.85 -1e999} $good] cml_test $two_devices} {*vbe_reverse is not a number*}]
+} -result {failed failed}
+
+test output-name-twice {a device line giving a value twice fails and names it} -body {
+    set output [string map {{vce 1.02 } {vce 1.0 vce 1.2 }} $good]
+    fails {ufrez::stress::read_output $output cml_test $two_devices} {*cml_test xq1* gives vce twice}
 } -result failed
 
 # inputs

@@ -3,7 +3,8 @@
 package require Tcl 8.6
 
 namespace eval ufrez::spice {
-    namespace export write_deck run check read_values read_records read_netlist npn_instances
+    namespace export write_deck run check check_run read_values read_records read_netlist \
+        npn_instances
 
     # every deck echoes this last, so a run cut short lacks it
     variable marker ufrez_deck_done
@@ -11,7 +12,9 @@ namespace eval ufrez::spice {
     variable line_limit 200000
     variable runs
     variable run_count 0
-    variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    # no leading 0 before a digit, which expr would read as octal
+    variable number_pattern {^[-+]?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    variable largest_double 1.7976931348623157e308
 
     # print of a missing vector only warns, with the last phrase
     variable error_phrases {
@@ -22,7 +25,14 @@ namespace eval ufrez::spice {
 
 proc ufrez::spice::is_number {text} {
     variable number_pattern
-    return [regexp $number_pattern $text]
+    variable largest_double
+    if {![regexp $number_pattern $text]} {
+        return 0
+    }
+
+    # Tcl reads an overflow such as 1e999 as Inf
+    scan $text %g value
+    return [expr {abs($value) <= $largest_double}]
 }
 
 proc ufrez::spice::write_deck {folder name text} {
@@ -43,9 +53,8 @@ proc ufrez::spice::write_deck {folder name text} {
 }
 
 # Runs ngspice -b on a deck in the deck's own folder and gives back its
-# stdout, checked; stderr goes to its own file and is checked too. The two
-# streams are kept apart because joined they can interleave inside a line.
-# A run stops and fails after line_limit lines of output or after timeout
+# stdout, checked; stderr goes to its own file and is checked too. A run
+# stops and fails after line_limit lines of output or after timeout
 # seconds.
 proc ufrez::spice::run {deck {timeout {}}} {
     variable timeout_seconds
@@ -63,7 +72,12 @@ proc ufrez::spice::run {deck {timeout {}}} {
     }
     set folder [file dirname [file normalize $deck]]
     set errors [file rootname [file normalize $deck]].err
-    set command [list env -C $folder OMP_NUM_THREADS=1 PDK=ihp-sg13g2 \
+
+    # A TMPDIR of the run's own, so parallel runs and other copies of the
+    # project never share a temporary file
+    set temporary [file join $folder tmp]
+    file mkdir $temporary
+    set command [list env -C $folder OMP_NUM_THREADS=1 PDK=ihp-sg13g2 TMPDIR=$temporary \
         ngspice -b [file tail $deck] </dev/null 2> $errors]
     set channel [open |$command r]
     fconfigure $channel -blocking 0 -buffering line -translation auto
@@ -119,18 +133,28 @@ proc ufrez::spice::run {deck {timeout {}}} {
                 set reason $message
             }
         }
-        if {[catch {check $stderr 0; check $output} detail]} {
+        if {[catch {check_run $output $stderr} detail]} {
             append reason ", $detail"
         }
         error "ufrez::spice: ngspice on $deck $reason (log $log)"
     }
-    if {[catch {check $stderr 0} message]} {
-        error "$message (log $errors)"
-    }
-    if {[catch {check $output} message]} {
-        error "$message (log $log)"
-    }
+    check_run $output $stderr $log $errors
     return $output
+}
+
+# Checks the stdout and stderr of one run apart, because joined they can
+# interleave inside a line. ngspice 45 writes every note and warning on
+# the way to an operating point to stderr, so that stream alone holds the
+# order of the ways it tried. A log name given is added to the message.
+proc ufrez::spice::check_run {output errors {output_log {}} {errors_log {}}} {
+    foreach {text marked log} [list $errors 0 $errors_log $output 1 $output_log] {
+        if {[catch {check $text $marked} message]} {
+            if {$log ne ""} {
+                append message " (log $log)"
+            }
+            error $message
+        }
+    }
 }
 
 proc ufrez::spice::collect {token channel line_limit} {
@@ -153,7 +177,7 @@ proc ufrez::spice::check {output {marked 1}} {
     variable marker
     variable error_phrases
     set closed 0
-    set stepping ""
+    set unreached ""
     foreach line [split $output \n] {
         set line [string trim $line]
         if {$line eq $marker} {
@@ -165,13 +189,15 @@ proc ufrez::spice::check {output {marked 1}} {
         }
 
         # One failed way to the operating point is not a failed run: ngspice
-        # goes on to the next, and only an op that none of them reached is.
+        # goes on to the next, ending with the transient op, and only an op
+        # that none of them reached is. A way that succeeds clears only the
+        # failures printed before it.
         if {[regexp -nocase {^warning: .*stepping failed$} $line]} {
-            set stepping $line
+            set unreached $line
             continue
         }
-        if {[regexp -nocase {^note: .*stepping completed$} $line]} {
-            set stepping ""
+        if {[regexp -nocase {^note: (.*stepping completed|transient op finished successfully)$} $line]} {
+            set unreached ""
             continue
         }
         foreach phrase $error_phrases {
@@ -180,15 +206,15 @@ proc ufrez::spice::check {output {marked 1}} {
             }
         }
     }
-    if {$stepping ne ""} {
-        error "ufrez::spice: ngspice reported 'failed' with no stepping completed after it: $stepping"
+    if {$unreached ne ""} {
+        error "ufrez::spice: ngspice reached no operating point after '$unreached'"
     }
     if {$marked && !$closed} {
         error "ufrez::spice: ngspice output ends before the closing marker $marker (cut short)"
     }
 }
 
-# Lines "name = number", as print and meas write them
+# Lines "name = number", as print and meas write them, each name once
 proc ufrez::spice::read_values {output {wanted {}}} {
     set values [dict create]
     foreach line [split $output \n] {
@@ -197,6 +223,11 @@ proc ufrez::spice::read_values {output {wanted {}}} {
         }
         if {![is_number $value]} {
             error "ufrez::spice: value of $name is not a number: '$value'"
+        }
+
+        # a deck that prints a name in a loop must echo records instead
+        if {[dict exists $values $name]} {
+            error "ufrez::spice: value of $name appears twice in the ngspice output"
         }
         dict set values $name $value
     }
@@ -226,12 +257,17 @@ proc ufrez::spice::read_records {output tag {key_count 1}} {
         if {[dict exists $records $key]} {
             error "ufrez::spice: $tag line for '$key' appears twice"
         }
+        set record [dict create]
         foreach {name value} $pairs {
             if {![is_number $value]} {
                 error "ufrez::spice: $tag '$key' $name is not a number: '$value'"
             }
+            if {[dict exists $record $name]} {
+                error "ufrez::spice: $tag '$key' gives $name twice"
+            }
+            dict set record $name $value
         }
-        dict set records $key [dict create {*}$pairs]
+        dict set records $key $record
     }
     return $records
 }

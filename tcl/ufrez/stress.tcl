@@ -157,8 +157,14 @@ proc ufrez::stress::read_output {output cell devices} {
     if {![dict exists $counts $cell devices]} {
         error "$cell: no stress_cell line in the ngspice output"
     }
-    if {[dict get $counts $cell devices] != [llength $devices]} {
-        error "$cell: the deck counts [dict get $counts $cell devices] npn13G2, the netlist [llength $devices]"
+
+    # digits only, and no leading 0, which Tcl would read as octal
+    set count [dict get $counts $cell devices]
+    if {![regexp {^(0|[1-9][0-9]*)$} $count]} {
+        error "$cell: the deck's device count '$count' is not a whole number"
+    }
+    if {$count != [llength $devices]} {
+        error "$cell: the deck counts $count npn13G2, the netlist [llength $devices]"
     }
     set names {}
     foreach device $devices {
