@@ -109,5 +109,7 @@ test ptap-box {a tie gives back its box} -body {
     dict get [ufrez::devices::ptap1 1 3 3 4] bbox
 } -result {1 3 3 4}
 
+# cleanupTests resets the counts
+set failed $::tcltest::numTests(Failed)
 cleanupTests
-exit [expr {$::tcltest::numTests(Failed) > 0}]
+exit [expr {$failed > 0}]

@@ -104,5 +104,7 @@ test fit-margin {room left over the three tiers, in um} -body {
     expr {$fit::high - $top >= 0}
 } -result 1
 
+# cleanupTests resets the counts
+set failed $::tcltest::numTests(Failed)
 cleanupTests
-exit [expr {$::tcltest::numTests(Failed) > 0}]
+exit [expr {$failed > 0}]
