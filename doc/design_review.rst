@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Two reviews of the plan came before any cell was drawn. The first gave findings R1 to R10 (Design review of the architecture). The second, by reading the plan and the specification, gave five cases, S1 to S5 here. This table keeps each finding with the case that fails, its severity, the fix that the plan or the library now carries, and the test or run that covers it. A part that is not built yet says so, with the issue where it will be built where one exists, and its open item stands in ``signoff/pending``.
+Two reviews of the plan came before any cell was drawn. The first gave findings R1 to R10 (Design review of the architecture). The second, by reading the plan and the specification, gave five cases, S1 to S5 here. A third review, of the plan change that followed S1 to S5, gave R11 to R15 (Design review of the architecture, Review of the plan change after the first cells). This table keeps each finding with the case that fails, its severity, the fix that the plan or the library now carries, and the test or run that covers it. A part that is not built yet says so, with the issue where it will be built where one exists, and its open item stands in ``signoff/pending``.
 
 First review
 ------------
@@ -105,3 +105,43 @@ The second review's cases came from reading the plan. Each was checked with the 
      - medium
      - rzgen feeds its GA diodes from wide HV PMOS mirrors on the cell, the user draws current out of pins with ample headroom, and its benches drive GA through transistor sources.
      - The case held at schematic level (``benches/review/rzgen_ga_*.sp``): the D pair reached Vbc of 0.3 V at 0.31 to 0.32 V of headroom; a small PMOS source ran in triode and set x = 0.27 at ss where 1/3 was asked, while a 200 um mirror held 0.315 to 0.332. The same runs showed the quad splitting at 0.21 to 0.23 with 100 uA of GA current, so the diodes must run near the quad's current density. rzgen is not built yet; the rule stands in ``signoff/pending``.
+
+Review of the plan change
+-------------------------
+
+This review read the plan as changed after S1 to S5. R11 was shown with a short ngspice deck of the fixed rzsum, and the others are hand calculations. None of the parts they touch is built yet, so each rule stands in ``signoff/pending`` under the part it belongs to.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 26 36
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R11
+     - rzsum's fixed injection J, just under I/2, cuts a cascode off once the idle input carries about 17 mV of leftover, which the 30 mV RZ-level row allows and every crossover with equal bits exceeds. The input device behind it then reaches Vce of 1.43 V (30 mV leftover, 3.135 V, -40 C) to 2.0 V (both inputs switched).
+     - high
+     - A clamp at each cascode emitter node takes J when its cascode cuts off, and J is derived from VB so that it tracks the tail current.
+     - Not built yet; no issue is filed for rzsum and rzmux2. The stress and headroom benches of both cells will run with both inputs switched the same way and with the idle input at the RZ-level limit. The rule stands in the pending rows ``plan:rzsum:clamp`` and ``plan:rzmux2:stress_r11``.
+   * - R12
+     - rzgen's loads carry 2.5 times the mixer tail at every x, so 0.25 V at a = b and the bias cell's high point gives the mixer quad Vbc of 0.302 V at a = b and 0.336 V at x = 1, with the output common mode 37 mV below L1.
+     - medium
+     - A common-mode correction in rzgen that follows x, or an equivalent that keeps the swing from growing 1.25 times.
+     - Not built yet (issue 10). rzgen's headroom and swing benches will run at x = 1/3, 2/3 and 1, at both corners and all four supply and temperature combinations. The rule stands in the pending row ``plan:rzgen:common_mode``.
+   * - R13
+     - Tail current follows VB minus the local VEE, 0.25 % a millivolt, and one via stack at its current limit can drop 14.4 mV, so a tail runs 3.6 % low while a bench with ideal supplies reads 0 %.
+     - medium
+     - The bias-spread bench adds each tail's VEE drop relative to its row's cml_bias, from OpenROAD's power-grid analysis of the routed block.
+     - Not built yet (issue 8 brings the block). The rule stands in the pending row of ``bias_spread``.
+   * - R14
+     - rzsum's input pairs with 58 ohm a side are linear only to about 0.17 V against rzgen's 0.6 V differential output, so x = 1/3 delivers a ratio of about 0.6 and x = 1 about 0.36, and nothing checked it.
+     - medium
+     - rzsum stays linear over rzgen's full output (gain compression at most 5 %), and a tap-fit row on rzmux2 holds the delivered ratio within 0.05 of the set one at x = 1/3 and 1.
+     - Not built yet; no issue is filed for rzsum and rzmux2. The rules stand in the pending rows ``plan:rzsum:linear`` and ``plan:rzmux2:tap_fit``.
+   * - R15
+     - Read together, the release rule and the full pending list mean that releases 1 and 2 can never be cut.
+     - not a fault
+     - Both rules stand. The first release cut is the one that empties the list, and releases 1 and 2 are milestones.
+     - Every row of ``signoff/pending`` names its release, and ``tests/docs.test`` (``pending-release``) fails on a row that does not.

@@ -1,0 +1,134 @@
+# The README, the pending list and the design review table say what is true
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tcl]
+package require ufrez::spice
+
+proc read_doc {name} {
+    ufrez::spice::read_text [file join $::root $name] $name
+}
+
+# the rows of the Markdown table under a heading, each a list of cells
+proc table_rows {text heading} {
+    set start [string first "\n## $heading\n" $text]
+    if {$start < 0} {
+        error "no section '$heading'"
+    }
+    set rows {}
+    foreach line [lrange [split [string range $text $start+1 end] \n] 1 end] {
+        if {[string match "## *" $line]} {
+            break
+        }
+        if {![string match "|*|" $line] || [regexp {^\|[-| ]+\|$} $line]} {
+            continue
+        }
+        set cells {}
+        foreach cell [lrange [split $line |] 1 end-1] {
+            lappend cells [string trim $cell]
+        }
+        lappend rows $cells
+    }
+    return [lrange $rows 1 end]
+}
+
+# pending rows as {key reason}, comments and blank lines left out
+proc pending_rows {} {
+    set rows {}
+    foreach line [split [read_doc signoff/pending] \n] {
+        if {[regexp {^\s*(#|$)} $line]} {
+            continue
+        }
+        if {![regexp {^(\S+)\s+(\S.*)$} $line -> key reason]} {
+            error "unreadable pending row: '$line'"
+        }
+        lappend rows [list $key $reason]
+    }
+    return $rows
+}
+
+test readme-folders {every folder the README lists exists} -body {
+    set missing {}
+    foreach row [table_rows [read_doc README.md] "Layout of the repository"] {
+        set folder [string trim [lindex $row 0] `]
+        if {![file isdirectory [file join $root [string map {CELL cml_bias} $folder]]]} {
+            lappend missing $folder
+        }
+        if {$folder eq "tests/"} {
+            foreach inner [regexp -all -inline {`([a-z]+)/`} [lindex $row 1]] {
+                if {[string match `* $inner]} {
+                    continue
+                }
+                if {![file isdirectory [file join $root tests $inner]]} {
+                    lappend missing tests/$inner/
+                }
+            }
+        }
+    }
+    set missing
+} -result {}
+
+test readme-tools {every tool the README lists is on PATH} -body {
+    set missing {}
+    foreach row [table_rows [read_doc README.md] Tools] {
+        set command [string tolower [string trim [lindex [lindex $row 0] 0] `]]
+        if {[auto_execok $command] eq ""} {
+            lappend missing $command
+        }
+    }
+    set missing
+} -result {}
+
+test readme-verdict {the README says what an open verdict means} -body {
+    set text [read_doc README.md]
+    list [string match "*SIGNOFF OPEN*exits 0*" $text] [string match "*only a last line of SIGNOFF PASS*" $text]
+} -result {1 1}
+
+test pending-release {every pending row names its release} -body {
+    set unnamed {}
+    foreach row [pending_rows] {
+        lassign $row key reason
+        if {![regexp {\mrelease [123]\M} $reason]} {
+            lappend unnamed $key
+        }
+    }
+    set unnamed
+} -result {}
+
+test pending-unique {no pending key is given twice} -body {
+    set keys {}
+    foreach row [pending_rows] {
+        lappend keys [lindex $row 0]
+    }
+    expr {[llength $keys] - [llength [lsort -unique $keys]]}
+} -result 0
+
+test pending-review-rules {rzsum's and rzmux2's rows carry the rules of R11 and R14} -body {
+    set found {}
+    foreach row [pending_rows] {
+        lassign $row key reason
+        foreach cell {rzsum rzmux2} {
+            foreach finding {R11 R14} {
+                if {[string match plan:$cell:* $key] && [regexp "\\m$finding\\M" $reason]} {
+                    lappend found $cell-$finding
+                }
+            }
+        }
+    }
+    lsort -unique $found
+} -result {rzmux2-R11 rzmux2-R14 rzsum-R11 rzsum-R14}
+
+test review-findings {the design review table has a row for every finding} -body {
+    set text [read_doc doc/design_review.rst]
+    set missing {}
+    foreach finding {R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 S1 S2 S3 S4 S5} {
+        if {![regexp -line "^   \\* - $finding\$" $text]} {
+            lappend missing $finding
+        }
+    }
+    set missing
+} -result {}
+
+cleanupTests

@@ -11,7 +11,13 @@ On a machine with the tools below and `PDK_ROOT` pointing at the folder that hol
     make          # builds the devices, every cell's GDS and LEF, and build/gds/ufrez.gds
     make test     # runs the unit tests, then the whole sign-off
 
-`make views` copies the rebuilt LEF over the committed files after a deliberate layout change. `.ci/run` installs the Debian packages we use, checks that every tool is present and calls `make test`.
+`make views` copies the rebuilt LEF over the committed files after a deliberate layout change, and `make clean` removes `build/` (it needs no kit). `make CELLS="cml_bias"` builds a subset of the drawn cells. `.ci/run` installs the Debian packages we use, checks that every tool is present and calls `make test`.
+
+## What `make test` prints
+
+The unit tests print one line for each test file and a line of totals. Each file's whole output, Magic's console included, goes to `build/test/FILE.log`, and a failing file's line names its log and its failed tests. Then `signoff run` prints its report, and its last line is the verdict.
+
+While `signoff/pending` holds rows, the verdict is SIGNOFF OPEN and `make test` exits 0. That means every item that failed is one we already list as not built or not met, with its reason, and nothing failed that we did not expect. It does not mean that the library is signed off: only a last line of SIGNOFF PASS is. Until then, use a cell only where its own items pass (the report lists them by cell) and read its rows in `signoff/pending`. An item that fails without a pending row gives SIGNOFF FAIL and exit 1.
 
 ## Tools
 
@@ -20,11 +26,10 @@ On a machine with the tools below and `PDK_ROOT` pointing at the folder that hol
 | `signoff` | the sign-off: DRC, abutment, LVS, extraction, LEF, originality, the specification rows and the planted faults. Only a last line of SIGNOFF PASS is signed off. |
 | Magic 8.3 | layout from the Tcl sources, GDS and LEF |
 | netgen | LVS, run by signoff |
-| ngspice 45 | benches and characterisation |
+| ngspice 45 | the benches, and the characterisation once the first logic cell exists |
 | KLayout | the npn13G2 PCells, the EXTBlock fix-up and the batched GDS |
-| OpenROAD | the placed and routed block |
-| tclsh 8.6 with tcllib | the toolkit, the analysis scripts and the tests |
-| Python 3 with numpy | the independent reference models only |
+| OpenROAD | the placed and routed block, which is not built yet; `.ci/run` checks that it is present |
+| tclsh 8.6 with tcllib | the toolkit and the tests |
 
 ## Layout of the repository
 
@@ -37,6 +42,6 @@ On a machine with the tools below and `PDK_ROOT` pointing at the folder that hol
 | `lef/` | committed LEF, checked equal to the rebuilt files |
 | `doc/` | the template, datasheets and the design review table |
 | `signoff/` | `ufrez.toml`, the locked `ufrez.limits.toml` and `pending` |
-| `tests/` | tcltest files, `cases/` (inputs we write), `fixtures/` (files from elsewhere), `faults/` |
+| `tests/` | tcltest files, the runner that `tests/all.tcl` uses, and `cases/` (inputs we write) |
 
-Items that are not met yet are listed, with their reasons, in `signoff/pending`. No release is cut while it holds a row.
+Items that are not met yet are listed, with their reasons and the release each belongs to, in `signoff/pending`. No release is cut while it holds a row.
