@@ -158,7 +158,7 @@ proc ufrez::stress::read_output {output cell devices} {
         error "$cell: no stress_cell line in the ngspice output"
     }
 
-    # digits only, and no leading 0, which Tcl would read as octal
+    # a count is written as digits, never 2.0 or 2e0
     set count [dict get $counts $cell devices]
     if {![regexp {^(0|[1-9][0-9]*)$} $count]} {
         error "$cell: the deck's device count '$count' is not a whole number"
