@@ -1,5 +1,5 @@
-# Ufrez: `make` builds every cell's GDS and LEF, `make test` runs the unit
-# tests and then the whole sign-off.
+# Ufrez: `make` builds every cell's GDS and LEF and characterises the logic
+# cells, `make test` runs the unit tests and then the whole sign-off.
 
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
@@ -7,7 +7,7 @@ SHELL := /bin/bash
 
 # every cell of release 1, and those drawn so far
 PLANNED := cml_bias cml_load_term cml_latch amux2 rzgen rzsum rzmux2
-CELLS ?= cml_bias cml_load_term
+CELLS ?= cml_bias cml_load_term cml_latch
 KIT := $(PDK_ROOT)/ihp-sg13g2
 
 # every goal but clean needs the kit and a list of drawn cells
@@ -45,9 +45,19 @@ LAYOUT_TCL := $(wildcard tcl/ufrez/template.tcl tcl/ufrez/devices.tcl tcl/ufrez/
 CELL_GDS := $(CELLS:%=build/gds/%.gds)
 CELL_LEF := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all devices cells test unit signoff views clean
+# Logic cells get delay arcs and a generated Verilog model, the others only
+# their area and pins in the Liberty. cml_bias drives VB in every fixture.
+LOGIC := $(filter cml_latch amux2 rzmux2,$(CELLS))
+PLAIN := $(filter-out $(LOGIC),$(CELLS))
+CORNERS := tt ss
+EXTRACTED := $(if $(LOGIC),$(foreach cell,$(sort cml_bias $(CELLS)),build/extracted/$(cell).spice))
+LIBERTY := $(if $(LOGIC),$(CORNERS:%=build/lib/ufrez_%.lib))
+RATES := $(if $(filter cml_latch,$(CELLS)),$(CORNERS:%=build/report/cml_latch_rate_%.txt))
+SIMULATION_TCL := $(wildcard tcl/ufrez/spice.tcl tcl/ufrez/characterise.tcl tcl/ufrez/liberty.tcl)
 
-all: build/gds/ufrez.gds $(CELL_LEF)
+.PHONY: all devices cells liberty verilog test unit signoff views clean
+
+all: build/gds/ufrez.gds $(CELL_LEF) $(LIBERTY) $(RATES)
 
 devices: $(DEVICES)
 
@@ -74,9 +84,45 @@ build/gds/ufrez.gds: $(CELL_GDS) klayout/merge.py
 	@mkdir -p $(TMP)/merge
 	TMPDIR=$(TMP)/merge $(KLAYOUT) -rd out=$@ -rd cells="$(CELLS)" -rd folder=build/gds -r klayout/merge.py
 
-# copy the rebuilt LEF over the committed one after a deliberate change
-views: $(CELL_LEF)
+# the netlists signoff simulates, extracted by signoff itself
+$(EXTRACTED) &: build/gds/ufrez.gds $(foreach cell,$(sort cml_bias $(CELLS)),cells/$(cell)/$(cell).spice) signoff/ufrez.toml
+	@echo "$$(date +%T) extract: $(sort cml_bias $(CELLS))"
+	@mkdir -p $(TMP)/extract
+	TMPDIR=$(TMP)/extract signoff extract signoff/ufrez.toml $(sort cml_bias $(CELLS)) > build/log/extract.log 2>&1 \
+		|| { tail -n 20 build/log/extract.log; exit 1; }
+
+liberty: $(LIBERTY)
+
+# one corner at a time, each with every core
+build/lib/ufrez_%.lib: $(EXTRACTED) $(CELL_LEF) $(SIMULATION_TCL)
+	@echo "$$(date +%T) characterise: $* ($(LOGIC))"
+	@mkdir -p build/lib $(TMP)/characterise-$*
+	@rm -rf build/characterise/$*
+	TMPDIR=$(TMP)/characterise-$* tclsh tcl/ufrez/characterise.tcl $* $@ build/characterise/$* build/lef $(EXTRACTED) \
+		-plain $(PLAIN)
+	@echo "$$(date +%T) characterise: $* done"
+
+# cml_latch's highest rate as a flip-flop, for its datasheet
+build/report/cml_latch_rate_%.txt: build/extracted/cml_latch.spice build/extracted/cml_bias.spice \
+		tcl/ufrez/ffrate.tcl tcl/ufrez/spice.tcl
+	@echo "$$(date +%T) flip-flop rate: $*"
+	@mkdir -p build/report $(TMP)/rate-$*
+	cat $(filter %.spice,$^) > build/report/cml_latch_rate_$*.spice
+	TMPDIR=$(TMP)/rate-$* tclsh tcl/ufrez/ffrate.tcl $* build/report/cml_latch_rate_$*.spice $@ \
+		$$(nproc) > build/log/cml_latch_rate_$*.log 2>&1 || { tail -n 20 build/log/cml_latch_rate_$*.log; exit 1; }
+
+# Verilog models come from the committed typical Liberty, so they change
+# only with it
+verilog: $(foreach cell,$(LOGIC),cells/$(cell)/$(cell).v)
+
+cells/%.v: cells/%.vt lib/ufrez_tt.lib tcl/ufrez/verilog.tcl
+	tclsh tcl/ufrez/verilog.tcl lib/ufrez_tt.lib $(notdir $*) $< $@
+
+# copy rebuilt views over the committed ones after a deliberate change
+views: $(CELL_LEF) $(LIBERTY)
 	cp $(CELL_LEF) lef/
+	$(if $(LIBERTY),mkdir -p lib && cp $(LIBERTY) lib/)
+	$(MAKE) verilog
 
 # both halves run, and either failing fails the target
 test: all

@@ -183,6 +183,42 @@ test deck-echo {the device line echoes every value} -body {
     lsearch -all -inline [split $deck \n] {echo "stress *}
 } -result {{echo "stress stress_hand xq1 vce $&vce_1 vcb $&vcb_1 vbe_reverse $&vbe_reverse_1 ic_per_emitter_ma $&ic_per_emitter_ma_1 vce_min $&vce_min_1 vbc $&vbc_1"}}
 
+# fixtures with a transient
+test fixture-analysis {a .tran card makes the bench run it to at most the step limit, and none gives an op} -body {
+    set plain [ufrez::stress::read_fixture "xdut c b stress_tran\nvc c 0 1" plain.sp stress_tran {C B}]
+    set timed [ufrez::stress::read_fixture "xdut c b stress_tran\nvc c 0 1\n.tran 10p\n+ 3n" timed.sp stress_tran {C B}]
+    list [dict get $plain analysis] [dict get $timed analysis] [dict get $timed ports]
+} -result [list op [list "stop after $ufrez::stress::step_limit" run] {c c b b}]
+
+test fixture-analysis-wrong {two .tran cards, or an analysis card of another kind, fail} -body {
+    set outcomes {}
+    foreach {card pattern} {
+        {.tran 1p 2n} {*two .tran lines}
+        .op {*has a .op line*}
+        {.dc vc 0 1 0.1} {*has a .dc line*}
+        {.ac dec 10 1 1g} {*has a .ac line*}
+    } {
+        set text "xdut c b stress_tran\n.tran 1p 1n\n$card"
+        lappend outcomes [fails {ufrez::stress::read_fixture $text fixture.sp stress_tran {C B}} $pattern]
+    }
+    set outcomes
+} -result {failed failed failed failed}
+
+test fixture-latch {the cml_latch fixture is a transient on every port of the cell} -body {
+    set netlist [ufrez::spice::read_netlist [file join $root cells cml_latch cml_latch.spice]]
+    set file [file join $root benches stress cml_latch.sp]
+    set setup [ufrez::stress::read_fixture [ufrez::spice::read_text $file fixture] $file cml_latch \
+        [dict get $netlist cml_latch ports]]
+    list [lindex [dict get $setup analysis] end] [dict get $setup ports]
+} -result {run {d d d_n d_n ck ck ck_n ck_n q q q_n q_n vb vb vcc vcc vee 0}}
+
+test deck-tran {a transient deck sets the step limit before it runs, and has no op} -body {
+    set devices [list [dict create name xq c c b b e 0 bn 0 nx 1]]
+    set deck [ufrez::stress::deck stress_tran $header netlist.spice "xdut c b stress_tran\n.tran 10p 3n" \
+        [dict create c c b b] $devices [list "stop after 7" run]]
+    lsearch -all -inline -regexp [split $deck \n] {^(op|run|stop .*)$}
+} -result {{stop after 7} run}
+
 # garbled ngspice output
 set two_devices [list [dict create name xq1 nx 1] [dict create name xq2 nx 2]]
 set good [join {
@@ -304,6 +340,27 @@ test ngspice-hand {one device against the hand calculation} -body {
         [expr {$vce_min == $vce}] [expr {$vce_min >= 2.1 && $vce_min <= 2.2}] \
         [expr {abs($vbc - (1.20 - 2.5)) <= 0.001}]
 } -result {1 1 1 1 1}
+
+test ngspice-tran {a fixture's transient is run, and its extremes are the whole run's} -body {
+    set result [lindex [measure_case stress_tran] 0]
+    list [format %.3f [dict get $result vce]] [format %.3f [dict get $result vce_min]]
+} -result {2.000 1.000}
+
+test ngspice-tran-fails {a fixture whose transient stops short fails} -body {
+    fails {ufrez::stress::measure [file join $cases stress_tran netlist.spice] $header \
+        [file join $cases stress_tran_fail] [file join $scratch tran_fail]} {*simulation(s) aborted*}
+} -result failed
+
+test ngspice-tran-step-limit {a transient with more time points than the step limit fails} -body {
+    set saved $ufrez::stress::step_limit
+    set ufrez::stress::step_limit 20
+    try {
+        fails {ufrez::stress::measure [file join $cases stress_tran netlist.spice] $header \
+            [file join $cases stress_tran] [file join $scratch tran_limit]} {*simulation interrupted*}
+    } finally {
+        set ufrez::stress::step_limit $saved
+    }
+} -result failed
 
 # arguments
 test arguments-forms {mode and fixture folder, each optional, in that order} -body {

@@ -6,3 +6,7 @@ package ifneeded ufrez::layout 1.0 [list apply {{dir} {
 }} $dir]
 package ifneeded ufrez::spice 1.0 [list source [file join $dir spice.tcl]]
 package ifneeded ufrez::stress 1.0 [list source [file join $dir stress.tcl]]
+package ifneeded ufrez::characterise 1.0 [list source [file join $dir characterise.tcl]]
+package ifneeded ufrez::liberty 1.0 [list source [file join $dir liberty.tcl]]
+package ifneeded ufrez::verilog 1.0 [list source [file join $dir verilog.tcl]]
+package ifneeded ufrez::ffrate 1.0 [list source [file join $dir ffrate.tcl]]

@@ -3,7 +3,7 @@
 package require Tcl 8.6
 
 namespace eval ufrez::spice {
-    namespace export write_deck run check check_run read_values read_records read_netlist \
+    namespace export corner header write_deck run run_many check check_run read_values read_records read_netlist \
         npn_instances
 
     # every deck echoes this last, so a run cut short lacks it
@@ -15,6 +15,12 @@ namespace eval ufrez::spice {
     # no leading 0 before a digit, which expr would read as octal
     variable number_pattern {^[-+]?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     variable largest_double 1.7976931348623157e308
+
+    # corners as the specification gives them: model sections, supply, temperature
+    variable corners {
+        tt {mos mos_tt res res_typ cap cap_typ hbt hbt_typ dio dio_tt vdd 3.3 temp 25}
+        ss {mos mos_ss res res_wcs cap cap_wcs hbt hbt_wcs dio dio_ss vdd 3.135 temp 125}
+    }
 
     # print of a missing vector only warns, with the last phrase
     variable error_phrases {
@@ -33,6 +39,37 @@ proc ufrez::spice::is_number {text} {
     # Tcl reads an overflow such as 1e999 as Inf
     scan $text %g value
     return [expr {abs($value) <= $largest_double}]
+}
+
+proc ufrez::spice::corner {name} {
+    variable corners
+    if {![dict exists $corners $name]} {
+        error "unknown corner '$name', not one of [join [dict keys $corners] {, }]"
+    }
+    return [dict get $corners $name]
+}
+
+# Model lines of a corner, as signoff's own header gives them
+proc ufrez::spice::header {name} {
+    set setting [corner $name]
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set"
+    }
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set lines [list "* $name, [dict get $setting temp] C, VCC [dict get $setting vdd] V"]
+    foreach {file section} {
+        cornerMOSlv.lib mos cornerMOShv.lib mos cornerRES.lib res
+        cornerCAP.lib cap cornerHBT.lib hbt cornerDIO.lib dio
+    } {
+        set path [file join $models $file]
+        if {![file readable $path]} {
+            error "no kit model library $path"
+        }
+        lappend lines ".lib $path [dict get $setting $section]"
+    }
+    lappend lines ".include [file join $models sg13g2_bondpad.lib]" \
+        ".temp [dict get $setting temp]" ".param vdd=[dict get $setting vdd]"
+    return [join $lines \n]
 }
 
 proc ufrez::spice::write_deck {folder name text} {
@@ -57,6 +94,83 @@ proc ufrez::spice::write_deck {folder name text} {
 # stops and fails after line_limit lines of output or after timeout
 # seconds.
 proc ufrez::spice::run {deck {timeout {}}} {
+    set token [start $deck $timeout]
+    vwait ::ufrez::spice::runs($token,state)
+    return [finish $token]
+}
+
+# Runs every deck, at most `workers` at once (default: one a core), and
+# gives back their outputs in the order of the decks. The first run that
+# fails stops the others and fails the whole batch.
+proc ufrez::spice::run_many {decks {workers {}} {timeout {}}} {
+    variable runs
+    if {$workers eq ""} {
+        set workers [cores]
+    }
+    if {![string is integer -strict $workers] || $workers < 1} {
+        error "ufrez::spice: workers must be a whole number of at least 1, not '$workers'"
+    }
+    set waiting $decks
+    set active {}
+    set outputs [dict create]
+    set index 0
+    set failure ""
+    while {[llength $waiting] || [llength $active]} {
+        while {$failure eq "" && [llength $waiting] && [llength $active] < $workers} {
+            set waiting [lassign $waiting deck]
+            if {[catch {start $deck $timeout} token]} {
+                set failure $token
+                break
+            }
+            dict set active $token $index
+            incr index
+        }
+        if {![llength $active]} {
+            break
+        }
+        vwait ::ufrez::spice::finished
+        foreach token [dict keys $active] {
+            if {$runs($token,state) eq "running"} {
+                continue
+            }
+            set position [dict get $active $token]
+            dict unset active $token
+            if {[catch {finish $token} output]} {
+                if {$failure eq ""} {
+                    set failure $output
+                }
+            } else {
+                dict set outputs $position $output
+            }
+        }
+        if {$failure ne ""} {
+            foreach token [dict keys $active] {
+                stop $token
+            }
+            set active {}
+            set waiting {}
+        }
+    }
+    if {$failure ne ""} {
+        error $failure
+    }
+    set result {}
+    for {set position 0} {$position < [llength $decks]} {incr position} {
+        lappend result [dict get $outputs $position]
+    }
+    return $result
+}
+
+proc ufrez::spice::cores {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        error "ufrez::spice: cannot read the core count from nproc"
+    }
+    return $count
+}
+
+# Starts one run and gives back its token; the run's state leaves
+# "running" when it ends, overflows or times out
+proc ufrez::spice::start {deck {timeout {}}} {
     variable timeout_seconds
     variable line_limit
     variable runs
@@ -85,10 +199,39 @@ proc ufrez::spice::run {deck {timeout {}}} {
     set token [incr run_count]
     set runs($token,lines) {}
     set runs($token,state) running
+    set runs($token,deck) $deck
+    set runs($token,timeout) $timeout
+    set runs($token,channel) $channel
     fileevent $channel readable [list ufrez::spice::collect $token $channel $line_limit]
-    set timer [after [expr {int($timeout * 1000)}] [list set ::ufrez::spice::runs($token,state) timeout]]
-    vwait ::ufrez::spice::runs($token,state)
-    after cancel $timer
+    set runs($token,timer) [after [expr {int($timeout * 1000)}] [list ufrez::spice::ended $token timeout]]
+    return $token
+}
+
+proc ufrez::spice::ended {token state} {
+    variable runs
+    set runs($token,state) $state
+    set ::ufrez::spice::finished $token
+}
+
+proc ufrez::spice::stop {token} {
+    variable runs
+    after cancel $runs($token,timer)
+    set channel $runs($token,channel)
+    fileevent $channel readable {}
+    catch {exec kill -9 {*}[pid $channel]}
+    catch {close $channel}
+    array unset runs $token,*
+}
+
+# Closes an ended run, writes its log and gives back its checked stdout
+proc ufrez::spice::finish {token} {
+    variable line_limit
+    variable runs
+    set deck $runs($token,deck)
+    set timeout $runs($token,timeout)
+    set channel $runs($token,channel)
+    set errors [file rootname [file normalize $deck]].err
+    after cancel $runs($token,timer)
     fileevent $channel readable {}
     set state $runs($token,state)
     set output [join $runs($token,lines) \n]
@@ -162,12 +305,12 @@ proc ufrez::spice::collect {token channel line_limit} {
     while {[gets $channel line] >= 0} {
         lappend runs($token,lines) $line
         if {[llength $runs($token,lines)] > $line_limit} {
-            set runs($token,state) overflow
+            ended $token overflow
             return
         }
     }
     if {[eof $channel]} {
-        set runs($token,state) done
+        ended $token done
     }
 }
 

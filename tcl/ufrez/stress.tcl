@@ -7,8 +7,15 @@ if {[catch {package require ufrez::spice 1.0}]} {
 }
 
 namespace eval ufrez::stress {
-    namespace export cells fixture_ports deck read_output measure pick worst report \
+    namespace export cells read_fixture deck read_output measure pick worst report \
         parse_arguments main
+
+    # most time points of a fixture's transient; ngspice stops a longer one
+    # and the run fails
+    variable step_limit 50000
+
+    # analysis cards a fixture may not hold, since the bench runs its op
+    variable other_analyses {.op .dc .ac .tf .noise .pz .sens .disto .pss .sp}
 
     # device values, in the deck's echo order
     variable values {vce vcb vbe_reverse ic_per_emitter_ma vce_min vbc}
@@ -54,15 +61,29 @@ proc ufrez::stress::cells {netlist} {
 }
 
 
-# The fixture's xdut nodes by the cell's ports, all lower case
-proc ufrez::stress::fixture_ports {text file cell ports} {
+# A fixture's xdut nodes by the cell's ports, all lower case, and its
+# analysis: the fixture's own .tran card, run to at most step_limit time
+# points, or else an op
+proc ufrez::stress::read_fixture {text file cell ports} {
+    variable step_limit
+    variable other_analyses
     set found {}
+    set analysis op
     foreach card [ufrez::spice::cards $text] {
         set keyword [string tolower [lindex $card 0]]
 
         # the bench appends its own control block and .end
         if {$keyword in {.control .endc .end}} {
             error "fixture $file has its own $keyword line"
+        }
+        if {$keyword in $other_analyses} {
+            error "fixture $file has a $keyword line, where only a .tran card or none may stand"
+        }
+        if {$keyword eq ".tran"} {
+            if {$analysis ne "op"} {
+                error "fixture $file has two .tran lines"
+            }
+            set analysis [list "stop after $step_limit" run]
         }
         if {$keyword eq "xdut"} {
             if {$found ne ""} {
@@ -85,7 +106,7 @@ proc ufrez::stress::fixture_ports {text file cell ports} {
     foreach port $ports node $nodes {
         dict set map [string tolower $port] [string tolower $node]
     }
-    return $map
+    return [dict create ports $map analysis $analysis]
 }
 
 # A cell's net as an ngspice vector expression
@@ -118,7 +139,7 @@ proc ufrez::stress::deck {cell header netlist fixture_text ports devices {analys
     if {[llength $saves]} {
         lappend lines "save all [join $saves]"
     }
-    lappend lines $analysis
+    lappend lines {*}$analysis
 
     # extremes over the whole vector, so a transient reads the same way
     set index 0
@@ -205,10 +226,11 @@ proc ufrez::stress::measure {netlist_file header fixtures folder} {
     foreach cell [cells $netlist] {
         set fixture [file join $fixtures $cell.sp]
         set text [ufrez::spice::read_text $fixture {stress fixture}]
-        set ports [fixture_ports $text $fixture $cell [dict get $netlist $cell ports]]
+        set setup [read_fixture $text $fixture $cell [dict get $netlist $cell ports]]
         set devices [ufrez::spice::npn_instances $netlist_file $cell]
         set deck [ufrez::spice::write_deck [file join $folder $cell] $cell \
-            [deck $cell $header $netlist_file $text $ports $devices]]
+            [deck $cell $header $netlist_file $text [dict get $setup ports] $devices \
+                [dict get $setup analysis]]]
         set output [ufrez::spice::run $deck]
         if {[catch {read_output $output $cell $devices} found]} {
             error "$found (log [file rootname $deck].log)"

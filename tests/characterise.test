@@ -1,0 +1,289 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+lappend auto_path [file join $root tcl]
+package require ufrez::characterise
+package require ufrez::liberty
+
+set cases [file join $here cases characterise]
+set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] ufrez-characterise-test-[pid]]
+file mkdir $scratch
+
+proc case {name} {
+    set handle [open [file join $::cases $name]]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc fails {script pattern} {
+    if {![catch {uplevel 1 $script} message]} {
+        return "no error"
+    }
+    if {![string match $pattern $message]} {
+        return "wrong error: $message"
+    }
+    return failed
+}
+
+set two_tags {data_rise_Q data_fall_Q_N}
+
+testConstraint committed [file readable [file join $root lib ufrez_tt.lib]]
+
+# measure reader
+
+test delays-read {delays in ps and supply currents in mA from a good run} -body {
+    set found [ufrez::characterise::read_delays [case delay_good.txt] $two_tags]
+    list [format %.3f [dict get $found data_rise_Q delay]] [format %.3f [dict get $found data_fall_Q_N slew]] \
+        [lmap value [dict get $found supply] {format %.4f $value}]
+} -result {7.713 10.360 {1.7888 1.8204}}
+
+test delays-missing {a measure the deck should have made is missing} -body {
+    fails {ufrez::characterise::read_delays [case delay_good.txt] {data_rise_Q data_fall_Q_N enable_rise_Q}} \
+        {no measure of arc enable_rise_Q*}
+} -result failed
+
+test delays-failed {a failed measure fails the run} -body {
+    fails {ufrez::characterise::read_delays [case delay_failed.txt] $two_tags} {*ngspice error*out of interval*}
+} -result failed
+
+test delays-failed-quiet {a failed measure's unresolved value fails without an error line} -body {
+    set text [string map {"Error: measure  data_rise_q_t2  when(WHEN) : out of interval\n" ""} [case delay_failed.txt]]
+    fails {ufrez::characterise::read_delays $text $two_tags} {*slew is not a number*}
+} -result failed
+
+test delays-garbled {an arc line with an odd word count fails} -body {
+    fails {ufrez::characterise::read_delays [case delay_garbled.txt] $two_tags} {*unreadable arc line*}
+} -result failed
+
+test delays-cut {output without the closing marker fails} -body {
+    set text [string map {ufrez_deck_done ""} [case delay_good.txt]]
+    fails {ufrez::characterise::read_delays $text $two_tags} {*cut short*}
+} -result failed
+
+test delays-unknown {a measure of an arc not asked for fails} -body {
+    fails {ufrez::characterise::read_delays [case delay_good.txt] {data_rise_Q}} {*unknown arc 'data_fall_Q_N'*}
+} -result failed
+
+test delays-negative {a delay just below zero fails, a small positive one passes} -body {
+    set below [string map {7.71348E-12 -1E-16} [case delay_good.txt]]
+    set above [string map {7.71348E-12 1E-16} [case delay_good.txt]]
+    list [fails {ufrez::characterise::read_delays $below $two_tags} {*not positive*}] \
+        [format %.4f [dict get [ufrez::characterise::read_delays $above $two_tags] data_rise_Q delay]]
+} -result {failed 0.0001}
+
+test delays-no-supply {a run without a supply current fails} -body {
+    set text [regsub -all -line {^supply.*$} [case delay_good.txt] {}]
+    fails {ufrez::characterise::read_delays $text $two_tags} {*no supply current*}
+} -result failed
+
+test largest-both-orders {the largest supply current wins in either order} -body {
+    list [ufrez::characterise::largest {1.78 1.82}] [ufrez::characterise::largest {1.82 1.78}]
+} -result {1.82 1.82}
+
+test largest-empty {no value to pick from fails} -body {
+    fails {ufrez::characterise::largest {}} {*no value*}
+} -result failed
+
+test largest-garbled {a value that is not a number fails} -body {
+    fails {ufrez::characterise::largest {1.78 x}} {*'x' is not a number*}
+} -result failed
+
+test trial-caught {a trial that catches the new value} -body {
+    list [ufrez::characterise::read_constraint [case trial_caught.txt] 1] \
+        [ufrez::characterise::read_constraint [case trial_kept.txt] 1]
+} -result {1 0}
+
+test trial-sense {a falling trial reads the other sense} -body {
+    set text [string map {-2.70E-01 2.70E-01 2.69E-01 -2.69E-01} [case trial_caught.txt]]
+    ufrez::characterise::read_constraint $text 0
+} -result 1
+
+test trial-undecided {an output between the values at the end fails} -body {
+    fails {ufrez::characterise::read_constraint [case trial_undecided.txt] 1} {*neither value*}
+} -result failed
+
+test trial-threshold {just past the decision level passes, just short of it fails} -body {
+    set past [string map {3.0E-02 1.01E-01} [case trial_undecided.txt]]
+    set short [string map {3.0E-02 9.9E-02} [case trial_undecided.txt]]
+    list [ufrez::characterise::read_constraint $past 1] \
+        [fails {ufrez::characterise::read_constraint $short 1} {*neither value*}]
+} -result {1 failed}
+
+test trial-wrong-start {a latch that did not start at the old value fails} -body {
+    fails {ufrez::characterise::read_constraint [case trial_caught.txt] 0} {*not the old value*}
+} -result failed
+
+test trial-cut {a trial cut short fails} -body {
+    fails {ufrez::characterise::read_constraint [case trial_cut.txt] 1} {*cut short*}
+} -result failed
+
+test trial-missing {a trial without its result line fails} -body {
+    fails {ufrez::characterise::read_constraint "ufrez_deck_done\n" 1} {*no trial result*}
+} -result failed
+
+test capacitance-read {each pin's edges in fF} -body {
+    set found [ufrez::characterise::read_capacitance [case capacitance.txt]]
+    list [lmap value [dict get $found D] {format %.2f $value}] [format %.2f [dict get $found D_N]]
+} -result {{14.69 14.61 5.69} 14.48}
+
+test capacitance-missing {a run without a capacitance fails} -body {
+    fails {ufrez::characterise::read_capacitance "ufrez_deck_done\n"} {*no pin capacitance*}
+} -result failed
+
+test capacitance-garbled {a pin line with a word that is not a number fails} -body {
+    set text [string map {1.46132E-14 1.4.6E-14} [case capacitance.txt]]
+    fails {ufrez::characterise::read_capacitance $text} {*not a number*}
+} -result failed
+
+# bisection, on a runner that judges by a known boundary per search
+
+proc fake_trial {key value} {
+    return [list $key $value]
+}
+
+proc fake_runner {decks workers} {
+    set outputs {}
+    foreach deck $decks {
+        lassign $deck key value
+        lappend outputs [expr {$value >= $::boundary($key)}]
+    }
+    return $outputs
+}
+
+proc fake_judge {key output} {
+    return $output
+}
+
+test bisect-boundaries {each search ends within the resolution above its own boundary} -body {
+    array set ::boundary {a 3.37 b -12.5}
+    set found [ufrez::characterise::bisect {a b} fake_trial fake_judge -60 60 0.2 2 fake_runner]
+    set result {}
+    foreach key {a b} {
+        set value [dict get $found $key]
+        lappend result [expr {$value >= $::boundary($key) && $value - $::boundary($key) <= 0.2}]
+    }
+    set result
+} -result {1 1}
+
+test bisect-low-end-catches {a search whose low end already works fails} -body {
+    array set ::boundary {a -70}
+    fails {ufrez::characterise::bisect {a} fake_trial fake_judge -60 60 0.2 2 fake_runner} {*holds no boundary*}
+} -result failed
+
+test bisect-high-end-misses {a search whose high end still fails fails} -body {
+    array set ::boundary {a 61}
+    fails {ufrez::characterise::bisect {a} fake_trial fake_judge -60 60 0.2 2 fake_runner} {*holds no boundary*}
+} -result failed
+
+# deck writing
+
+test pwl-ramp {a 12 ps slew is a 20 ps ramp centred on its time} -body {
+    ufrez::characterise::pwl 3.0 {100 3.3} 12
+} -result {pwl(0p 3 90p 3 110p 3.3)}
+
+test pwl-overlap {a ramp that starts before the last one ends fails} -body {
+    fails {ufrez::characterise::pwl 3.0 {100 3.3 110 3.0} 12} {*starts before*}
+} -result failed
+
+test levels-complement {the complement pin takes its pair's levels} -body {
+    set setup [ufrez::characterise::cell_setup cml_latch]
+    list [ufrez::characterise::levels $setup D_N 3.3] [ufrez::characterise::levels $setup CK 3.3]
+} -result {{3.0 3.3} {2.0999999999999996 2.4}}
+
+test corner-unknown {a corner the specification does not name fails} -body {
+    fails {ufrez::spice::corner nokit} {*unknown corner 'nokit'*}
+} -result failed
+
+test fixture-same {the characteriser's fixture is the one signoff simulates} -body {
+    set handle [open [file join $root signoff ufrez.toml]]
+    set text [read $handle]
+    close $handle
+    set start [string first "name = \"cml_latch\"" $text]
+    regexp -start $start {fixture = "([^"]*)"} $text -> fixture
+    set lines {}
+    foreach line [split [dict get [ufrez::characterise::cell_setup cml_latch] fixture] \n] {
+        if {[string trim $line] ne ""} {
+            lappend lines [string trim $line]
+        }
+    }
+    string equal [join $lines {\n}] $fixture
+} -result 1
+
+test lef-size {the cell's size from its LEF, and a LEF without it fails} -body {
+    set file [file join $::scratch size.lef]
+    set handle [open $file w]
+    puts $handle "MACRO cml_latch\n  CLASS CORE ;\n  SIZE 30.720 BY 30.240 ;\nEND cml_latch"
+    close $handle
+    list [ufrez::characterise::lef_size $file cml_latch] \
+        [fails {ufrez::characterise::lef_size $file amux2} {*no SIZE for MACRO amux2*}]
+} -result {{30.720 30.240} failed}
+
+# cells without logic
+
+test plain-capacitance-known {a known 5 fF on a 50 ohm pin reads 5 fF, the bare pin about none} -body {
+    set pins {{A INOUT SIGNAL} {A_N INOUT SIGNAL} {VB INOUT SIGNAL} {VCC INOUT POWER} {VEE INOUT GROUND}}
+    set found [ufrez::characterise::plain_capacitance known_term tt [list [file join $cases known_cap.spice]] \
+        $pins [file join $scratch known]]
+    list [format %.2f [dict get $found A]] [expr {[dict get $found A_N] < 0.01}] [dict exists $found VB]
+} -result {5.00 1 0}
+
+test plain-capacitance-absent {a cell the netlists lack has no capacitance measured} -body {
+    ufrez::characterise::plain_capacitance other_cell tt [list [file join $cases known_cap.spice]] \
+        {{A INOUT SIGNAL}} [file join $scratch absent]
+} -result {}
+
+test lef-pins {pins with direction and use, in file order} -body {
+    set file [file join $scratch pins.lef]
+    set handle [open $file w]
+    puts -nonewline $handle [string map {"DIRECTION INOUT ;\n  END VEE" "DIRECTION INOUT ;\n    USE GROUND ;\n  END VEE"} \
+        [ufrez::spice::read_text [file join $cases plain.lef] LEF]]
+    close $handle
+    ufrez::characterise::lef_pins $file known_term
+} -result {{A INOUT SIGNAL} {A_N INOUT SIGNAL} {VB INOUT SIGNAL} {VCC INOUT POWER} {VEE INOUT GROUND}}
+
+test lef-pins-no-use {a pin without a USE fails} -body {
+    fails {ufrez::characterise::lef_pins [file join $cases plain.lef] known_term} {*pin VEE of known_term lacks*}
+} -result failed
+
+test plain-cell-use {a pin of an unknown use fails} -body {
+    fails {ufrez::liberty::plain_cell known_term {20.16 30.24} {{A INOUT CLOCK}}} {*use 'CLOCK'*}
+} -result failed
+
+# Liberty writer
+
+set expected_table "cell_rise (delay_template) \{
+  index_1 (\"5, 15\");
+  index_2 (\"1, 10\");
+  values ( \\
+    \"1, 2\", \\
+    \"3, 4\" \\
+  );
+\}"
+
+test liberty-table {rows by the first index} -body {
+    ufrez::liberty::table cell_rise delay_template {5 15} {1 10} {1 2 3 4} 0
+} -result $expected_table
+
+test liberty-table-count {a table whose value count does not fit its indices fails} -body {
+    fails {ufrez::liberty::table cell_rise delay_template {5 15} {1 10} {1 2 3} 0} {*holds 3 values for a 4-entry grid*}
+} -result failed
+
+# The committed Liberty's supply figure against the bias bench: the cell
+# draws one unit tail, 1.848 mA at tt in the bias bench's run (cml_bias
+# datasheet, Measured), so its leakage power is about 3.3 V times that.
+# Base currents of the inputs come from the drivers, not from VCC.
+test liberty-supply-tail {cml_latch's supply power at tt is one unit tail at 3.3 V} -constraints committed -body {
+    set handle [open [file join $root lib ufrez_tt.lib]]
+    set text [read $handle]
+    close $handle
+    set start [string first "cell (cml_latch)" $text]
+    regexp -start $start {cell_leakage_power : (\S+);} $text -> power
+    set current [expr {$power / 1e6 / 3.3}]
+    expr {abs($current - 1.848) / 1.848 < 0.03}
+} -result 1
+
+cleanupTests
+file delete -force $scratch

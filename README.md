@@ -8,10 +8,11 @@ The layouts are drawn by Tcl procedures in Magic on the kit's device generators.
 
 On a machine with the tools below and `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`:
 
-    make          # builds the devices, every cell's GDS and LEF, and build/gds/ufrez.gds
+    make          # builds the devices, every cell's GDS and LEF, build/gds/ufrez.gds,
+                  # the Liberty of the logic cells and cml_latch's flip-flop rate
     make test     # runs the unit tests, then the whole sign-off
 
-`make views` copies the rebuilt LEF over the committed files after a deliberate layout change, and `make clean` removes `build/` (it needs no kit). `make CELLS="cml_bias"` builds a subset of the drawn cells. `.ci/run` installs the Debian packages we use, checks that every tool is present and calls `make test`.
+`make` extracts cml_bias and the logic cells with `signoff extract` and characterises the logic cells on those netlists at tt and ss (`tcl/ufrez/characterise.tcl`, one ngspice run a core), writing `build/lib/ufrez_tt.lib` and `build/lib/ufrez_ss.lib`. `make views` copies the rebuilt LEF and Liberty over the committed files after a deliberate change and writes each logic cell's Verilog model from the committed typical Liberty (`tcl/ufrez/verilog.tcl`). `make clean` removes `build/` (it needs no kit). `make CELLS="cml_bias"` builds a subset of the drawn cells. `.ci/run` installs the Debian packages we use, checks that every tool is present and calls `make test`.
 
 ## What `make test` prints
 
@@ -26,7 +27,8 @@ While `signoff/pending` holds rows, the verdict is SIGNOFF OPEN and `make test` 
 | `signoff` | the sign-off: DRC, abutment, LVS, extraction, LEF, originality, the specification rows and the planted faults. Only a last line of SIGNOFF PASS is signed off. |
 | Magic 8.3 | layout from the Tcl sources, GDS and LEF |
 | netgen | LVS, run by signoff |
-| ngspice 45 | the benches, and the characterisation once the first logic cell exists |
+| ngspice 45 | the benches, the characterisation and the flip-flop rate bench |
+| `iverilog` (Icarus Verilog) | compiles and runs the generated Verilog models in the tests |
 | KLayout | the npn13G2 PCells, the EXTBlock fix-up and the batched GDS |
 | OpenROAD | the placed and routed block, which is not built yet; `.ci/run` checks that it is present |
 | tclsh 8.6 with tcllib | the toolkit and the tests |
@@ -35,11 +37,12 @@ While `signoff/pending` holds rows, the verdict is SIGNOFF OPEN and `make test` 
 
 | folder | contents |
 |---|---|
-| `cells/CELL/` | hand-written schematic, Tcl layout source and Verilog of one cell |
-| `tcl/ufrez/` | the Tcl package: template, devices, wiring, the Magic build driver, ngspice runs and the breakdown bench |
+| `cells/CELL/` | hand-written schematic and Tcl layout source of one cell, and its Verilog: written by hand for cells without logic, generated from a behaviour template (`CELL.vt`) and the Liberty for logic cells |
+| `tcl/ufrez/` | the Tcl package: template, devices, wiring, the Magic build driver, ngspice runs, the breakdown bench, the characteriser with its Liberty writer, the Verilog writer and the flip-flop rate bench |
 | `klayout/` | the npn13G2 device script, the EXTBlock fix-up and the GDS merge |
 | `benches/` | SPICE benches for the specification rows |
 | `lef/` | committed LEF, checked equal to the rebuilt files |
+| `lib/` | committed Liberty at tt and ss, checked equal to the rebuilt files |
 | `doc/` | the template, datasheets and the design review table |
 | `signoff/` | `ufrez.toml`, the locked `ufrez.limits.toml` and `pending` |
 | `tests/` | tcltest files, the runner that `tests/all.tcl` uses, and `cases/` (inputs we write) |
