@@ -221,6 +221,31 @@ test lef-size {the cell's size from its LEF, and a LEF without it fails} -body {
         [fails {ufrez::characterise::lef_size $file amux2} {*no SIZE for MACRO amux2*}]
 } -result {{30.720 30.240} failed}
 
+# real runs on the schematics, one trial each
+
+set schematics [list [file join $root cells cml_latch cml_latch.spice] [file join $root cells cml_bias cml_bias.spice]]
+
+test trial-runs {a setup trial well before the closing edge catches, one well after does not} -body {
+    set caught {}
+    foreach offset {-20 20} {
+        set deck [ufrez::spice::write_deck [file join $scratch trial$offset] trial \
+            [ufrez::characterise::constraint_deck cml_latch tt $schematics 5 5 1 $offset]]
+        lappend caught [ufrez::characterise::read_constraint [ufrez::spice::run $deck] 1]
+    }
+    set caught
+} -result {1 0}
+
+test trial-step-limit {a transient past its step limit fails the run} -setup {
+    set saved $ufrez::characterise::step_limit
+    set ufrez::characterise::step_limit 10
+} -body {
+    set deck [ufrez::spice::write_deck [file join $scratch limited] trial \
+        [ufrez::characterise::constraint_deck cml_latch tt $schematics 5 5 1 -20]]
+    fails {ufrez::characterise::read_constraint [ufrez::spice::run $deck] 1} {*simulation interrupted*}
+} -cleanup {
+    set ufrez::characterise::step_limit $saved
+} -result failed
+
 # cells without logic
 
 test plain-capacitance-known {a known 5 fF on a 50 ohm pin reads 5 fF, the bare pin about none} -body {

@@ -28,6 +28,10 @@ namespace eval ufrez::characterise {
     # least differential output, V, that counts as a logic value
     variable decided 0.1
 
+    # most time points of one transient; ngspice stops a longer one, the
+    # deck's measures then fail and so does the run
+    variable step_limit 20000
+
     # Every cell's pins and its bench around the DUT. The fixture equals the
     # one in signoff/ufrez.toml: a cml_bias on VB, and the D input of a
     # second cml_latch held transparent by two followers as the load.
@@ -231,7 +235,7 @@ proc ufrez::characterise::delay_deck {cell corner netlists slew load} {
         foreach line [sources $setup $vdd $drive [dict create default $slew]] {
             lappend control "alter @[lindex $line 0]\[pwl\] = \[ [pwl_values $line] \]"
         }
-        lappend control "tran 0.1p ${end}p 0 1p"
+        lappend control {*}[transient $end]
         lappend control {*}[edge_measures ${kind}_${name}_$output $pin $level $edge_bit \
             $output $bit $before [expr {$end - 5}]]
         lappend control {*}[edge_measures ${kind}_${inverse}_$false $pin $level $edge_bit \
@@ -260,6 +264,12 @@ proc ufrez::characterise::delay_tags {cell} {
     return $tags
 }
 
+# A transient to `stop` ps with a 1 ps largest step, bounded by the step limit
+proc ufrez::characterise::transient {stop} {
+    variable step_limit
+    return [list "delete all" "stop after $step_limit" "tran 0.1p ${stop}p 0 1p"]
+}
+
 # the values of a pwl source line, for alter
 proc ufrez::characterise::pwl_values {line} {
     if {![regexp {pwl\((.*)\)} $line -> values]} {
@@ -284,7 +294,7 @@ proc ufrez::characterise::constraint_deck {cell corner netlists clock_slew data_
     set sources [sources $setup $vdd $drive [dict create $data $data_slew $enable $clock_slew default $data_slew]]
     set node [string tolower $output]
     set false [string tolower [other_half $setup $output]]
-    set control [list "tran 0.1p ${stop}p 0 1p" "let difference = v($node) - v($false)" \
+    set control [list {*}[transient $stop] "let difference = v($node) - v($false)" \
         "meas tran before find difference at=[expr {$close - 150}]p" \
         "meas tran after find difference at=[expr {$stop - 5}]p" \
         "echo \"trial result before \$&before after \$&after\""]
@@ -311,7 +321,7 @@ proc ufrez::characterise::capacitance_deck {cell corner netlists} {
                 lassign $line source
                 lappend control "alter @$source\[pwl\] = \[ [pwl_values $line] \]"
             }
-            lappend control "tran 0.1p 600p 0 1p"
+            lappend control {*}[transient 600]
             set index [lsearch [dict get $setup complement] $moving]
             foreach pin [lrange [dict get $setup complement] $index [expr {$index + 1}]] {
                 set source v[string tolower $pin]
