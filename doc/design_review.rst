@@ -19,12 +19,12 @@ First review
      - The clock pair of a 3-level stack is driven at L2 and not degenerated, so its tail sees VCC - 2 Vbe - V_Re, 1.47 V at 3.465 V and 125 C, over the 1.4 V limit. A bench with an ideal L2 source hides it.
      - high
      - A split resistor in every tail (stack rule 1), and every L2 input of a bench driven through a real npn13G2 follower (rule 5).
-     - The ``stress`` bench on the extracted cml_latch with CK and CK_N through npn13G2 followers (``benches/stress/cml_latch.sp``), in ``signoff run`` at tt and ss, 3.135 and 3.465 V, -40 and 125 C: the tail XQTAIL reaches 1.268 V at tt, 3.465 V and 125 C, and the largest Vce in the cell is 1.360 V on XQCKN at ss, 3.465 V and -40 C, at a CK crossing. amux2 and rzgen join the bench when they are drawn (issues 9 and 10).
+     - The ``stress`` bench on the extracted cml_latch with CK and CK_N through npn13G2 followers (``benches/stress/cml_latch.sp``), in ``signoff run`` at commit 4d42e72, at tt and ss, 3.135 and 3.465 V, -40 and 125 C: the tail XQTAIL reaches 1.268 V at tt, 3.465 V and 125 C, and the largest Vce in the cell is 1.360 V on XQCKN at ss, 3.465 V and -40 C, at a CK crossing. amux2 and rzgen join the bench when they are drawn (issues 9 and 10).
    * - R2
      - cml_load_term beside a 150 ohm load leaves 37.5 ohm, so a 2 mA tail gives 75 mV of swing against the 0.25 V row.
      - high
      - cml_load_term only terminates lines entering a block; every bench loads an output with a fan-out of one, the D input of a transparent cml_latch. Its datasheet says so.
-     - The ``swing`` bench (``benches/swing.sp``) on the extracted cml_latch into the D input of a transparent cml_latch, in ``signoff run``: 0.2745 V at tt and 0.2701 V at ss against the 0.25 V row. ``tests/swing.test`` compares the tt figure on the schematic with I x RL by hand (0.277 V). The rivals join the bench when they are drawn (pending row ``plan:swing:rivals``).
+     - The ``swing`` bench (``benches/swing.sp``) on the extracted cml_latch into the D input of a transparent cml_latch, in ``signoff run`` at commit 4d42e72: 0.2745 V at tt and 0.2701 V at ss against the 0.25 V row. ``tests/swing.test`` compares the tt figure on the schematic with I x RL by hand (0.277 V). The rivals join the bench when they are drawn (pending row ``plan:swing:rivals``).
    * - R3
      - In each half period one rzsum input sits at zero, so a plain summer's output common mode falls a whole swing and its input devices reach Vbc of about +0.45 V.
      - high
