@@ -26,7 +26,8 @@ let swing_qn_track = qn_track_high - qn_track_low
 let swing_qn_hold = qn_hold_high - qn_hold_low
 compose swings values $&swing_q_track $&swing_q_hold $&swing_qn_track $&swing_qn_hold
 let swing_min_v = vecmin(swings)
+let swing_max_v = vecmax(swings)
 print swing_q_track swing_q_hold swing_qn_track swing_qn_hold
-print swing_min_v
+print swing_min_v swing_max_v
 .endc
 .end

@@ -55,6 +55,20 @@ test swing-hand {the least swing at tt is the tail current times the load within
     return "within 10 %"
 } -result {within 10 %}
 
+test swing-least-greatest {the bench's least and largest swing are the least and largest of its four} -body {
+    set output [swing_run order]
+    set values [ufrez::spice::read_values $output \
+        {swing_q_track swing_q_hold swing_qn_track swing_qn_hold swing_min_v swing_max_v}]
+    set four {}
+    foreach name {swing_q_track swing_q_hold swing_qn_track swing_qn_hold} {
+        lappend four [dict get $values $name]
+    }
+    set four [lsort -real $four]
+    list [expr {[dict get $values swing_min_v] == [lindex $four 0]}] \
+        [expr {[dict get $values swing_max_v] == [lindex $four end]}] \
+        [expr {[lindex $four end] > [lindex $four 0]}]
+} -result {1 1 1}
+
 test swing-step-limit {a transient stopped at the deck's step limit fails} -body {
     fails {swing_run limit {"stop after 50000" "stop after 100"}} {*simulation interrupted*}
 } -result failed
