@@ -99,7 +99,7 @@ Runs:
 - tail current, delays, setup and hold: `make liberty` (`tcl/ufrez/characterise.tcl`) on the extracted netlist, the committed `lib/ufrez_tt.lib` and `lib/ufrez_ss.lib` of that commit;
 - rate: `make` (`tcl/ufrez/ffrate.tcl`, reports `build/report/cml_latch_rate_tt.txt` and `_ss.txt`) on the extracted netlists of cml_latch and cml_bias, at the same commit. On the schematics the same bench gave 80 Gb/s at tt and 50 Gb/s at ss.
 
-Over the supply and temperature ends (3.135 and 3.465 V, -40 and 125 C, the project's rows `swing_supply_min` and `swing_supply_max`) the least swing is 0.2641 V (ss, -40 C, 3.135 V) and the largest 0.2837 V (tt, 125 C, 3.465 V), from `signoff sim signoff/ufrez.toml swing` with those points on the extracted netlist of the same commit.
+Over the supply and temperature ends (3.135 and 3.465 V, -40 and 125 C, the project's rows `swing_supply_min` and `swing_supply_max`) the least swing is 0.2641 V (ss, -40 C, 3.135 V) and the largest 0.2837 V (tt, 125 C, 3.465 V), from `signoff run` on the extracted netlist at commit "Swing at the supply and temperature ends (S4): two rows of the project".
 
 The data of the rate bench come from ideal differential L1 sources with edges of 20 % of a unit interval. At tt the flip-flop passed up to 60 Gb/s (eye 0.267 V at its passing phase) and failed at 70 Gb/s at every phase. At ss it passed up to 40 Gb/s (eye 0.338 V) and at 50 Gb/s some phases had no wrong bit but an eye under the 0.117 V limit.
 
