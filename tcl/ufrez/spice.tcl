@@ -101,7 +101,8 @@ proc ufrez::spice::run {deck {timeout {}}} {
 
 # Runs every deck, at most `workers` at once (default: one a core), and
 # gives back their outputs in the order of the decks. The first run that
-# fails stops the others and fails the whole batch.
+# fails stops the others and fails the whole batch. peak keeps the most
+# runs the last batch had going at once.
 proc ufrez::spice::run_many {decks {workers {}} {timeout {}}} {
     variable runs
     if {$workers eq ""} {
@@ -110,13 +111,14 @@ proc ufrez::spice::run_many {decks {workers {}} {timeout {}}} {
     if {![string is integer -strict $workers] || $workers < 1} {
         error "ufrez::spice: workers must be a whole number of at least 1, not '$workers'"
     }
+    variable peak 0
     set waiting $decks
     set active {}
     set outputs [dict create]
     set index 0
     set failure ""
     while {[llength $waiting] || [llength $active]} {
-        while {$failure eq "" && [llength $waiting] && [llength $active] < $workers} {
+        while {$failure eq "" && [llength $waiting] && [dict size $active] < $workers} {
             set waiting [lassign $waiting deck]
             if {[catch {start $deck $timeout} token]} {
                 set failure $token
@@ -124,8 +126,9 @@ proc ufrez::spice::run_many {decks {workers {}} {timeout {}}} {
             }
             dict set active $token $index
             incr index
+            set peak [expr {max($peak, [dict size $active])}]
         }
-        if {![llength $active]} {
+        if {![dict size $active]} {
             break
         }
         vwait ::ufrez::spice::finished
