@@ -64,7 +64,7 @@ First review
      - With S serial minutes and W ngspice core-minutes, a 60 minute run on 8 cores bounds the 2-core run only while W stays under 160.
      - medium
      - The budget is set for 2 cores as well and timed with ``taskset -c 0,1`` once each release.
-     - Timed at release 1's first logic cell: the whole ``.ci/run`` on a fresh clone of commit 4d42e72 with an empty HOME took 659 s on all 8 cores and 1453 s under ``taskset -c 0,1``, against 60 and 120 minutes. Of the 2-core run, the characterisation took 12 minutes and the flip-flop rate bench about 7. The timing is repeated once each release.
+     - Timed at release 1's first logic cell: the whole ``.ci/run`` on a fresh clone of commit 3b1ecf1 with an empty HOME took 550 s on all 8 cores and 1087 s under ``taskset -c 0,1``, against 60 and 120 minutes. Of the 2-core run, the characterisation took 6.3 minutes and the flip-flop rate bench about 4. The timing is repeated once each release.
 
 Second review
 -------------
