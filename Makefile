@@ -15,8 +15,16 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 family = $(if $(filter $(FILLS),$1),cml_fill,$1)
 cell_file = cells/$(call family,$1)/$(call family,$1).$2
 
-# every goal but clean needs the kit and a list of drawn cells
+# Cores for the parallel recipes. GNU nproc follows OMP_NUM_THREADS and
+# OMP_THREAD_LIMIT, which belong to each ngspice run's own environment, so
+# both are dropped for the count; a taskset mask still counts.
+CORES := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
+
+# every goal but clean needs the kit, a list of drawn cells and a core count
 ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
+ifneq ($(shell [ "$(CORES)" -ge 1 ] 2>/dev/null && echo counted),counted)
+$(error cannot count the cores: nproc gave '$(CORES)')
+endif
 ifeq ($(strip $(PDK_ROOT)),)
 $(error PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2)
 endif
@@ -59,9 +67,10 @@ EXTRACTED := $(if $(LOGIC),$(foreach cell,$(sort cml_bias $(CELLS)),build/extrac
 RC_NETLISTS := $(if $(filter cml_latch,$(CELLS)),build/extracted/rc/cml_bias.spice build/extracted/rc/cml_latch.spice)
 LIBERTY := $(if $(LOGIC),$(CORNERS:%=build/lib/ufrez_%.lib))
 RATES := $(if $(filter cml_latch,$(CELLS)),$(CORNERS:%=build/report/cml_latch_rate_%.txt))
-BLOCK_LEF := $(foreach cell,cml_bias cml_load_term cml_latch $(FILLS),build/lef/$(cell).lef)
+BLOCK_CELLS := cml_bias cml_load_term cml_latch $(FILLS)
+BLOCK_LEF := $(BLOCK_CELLS:%=build/lef/%.lef)
 # the block needs every row cell drawn so far
-BLOCK := $(if $(filter-out $(CELLS),cml_bias cml_load_term cml_latch $(FILLS)),,build/block/ufrez_block.gds build/block/vee_drops.txt)
+BLOCK := $(if $(filter-out $(CELLS),$(BLOCK_CELLS)),,build/block/ufrez_block.gds build/block/vee_drops.txt)
 SIMULATION_TCL := $(wildcard tcl/ufrez/spice.tcl tcl/ufrez/characterise.tcl tcl/ufrez/liberty.tcl)
 
 .PHONY: all devices cells liberty verilog block density test unit signoff views pictures clean
@@ -126,7 +135,7 @@ build/report/cml_latch_rate_%.txt: build/extracted/cml_latch.spice build/extract
 	@mkdir -p build/report $(TMP)/rate-$*
 	cat $(filter %.spice,$^) > build/report/cml_latch_rate_$*.spice
 	TMPDIR=$(TMP)/rate-$* tclsh tcl/ufrez/ffrate.tcl $* build/report/cml_latch_rate_$*.spice $@ \
-		$$(nproc) > build/log/cml_latch_rate_$*.log 2>&1 || { tail -n 20 build/log/cml_latch_rate_$*.log; exit 1; }
+		$(CORES) > build/log/cml_latch_rate_$*.log 2>&1 || { tail -n 20 build/log/cml_latch_rate_$*.log; exit 1; }
 
 # Verilog models come from the committed typical Liberty, so they change
 # only with it
@@ -149,7 +158,7 @@ build/block/ufrez_block.odb build/block/ufrez_block.def &: block/ufrez_block.tcl
 		$(BLOCK_LEF) lef/ufrez_site.lef
 	@echo "$$(date +%T) block: place and route"
 	@mkdir -p build/block build/log
-	BLOCK_OUT=build/block BLOCK_LEF=build/lef BLOCK_THREADS=$$(nproc) openroad -exit -no_init block/ufrez_block.tcl \
+	BLOCK_OUT=build/block BLOCK_LEF=build/lef BLOCK_THREADS=$(CORES) openroad -exit -no_init block/ufrez_block.tcl \
 		> build/log/block.log 2>&1 || { tail -n 20 build/log/block.log; exit 1; }
 	@echo "$$(date +%T) block: done"
 
@@ -163,30 +172,33 @@ build/block/vee_drops.txt build/block/em_VCC.rpt build/block/em_VEE.rpt &: build
 	BLOCK_OUT=build/block openroad -exit -no_init block/power.tcl > build/log/power.log 2>&1 \
 		|| { tail -n 20 build/log/power.log; exit 1; }
 
-# Pictures for the documents, drawn only on request. Each names the commit
-# its layout comes from, and says so when the files that draw it have
-# uncommitted changes.
+# Pictures for the documents, drawn only on request. Each names the last
+# commit that changed the files its layout is drawn from, so a redraw of an
+# unchanged layout on a later commit gives the same text, and says so when
+# the work tree changes those files.
 LYP := $(KIT)/libs.tech/klayout/tech/sg13g2.lyp
 CELL_PICTURES := $(CELLS:%=doc/pictures/%.png)
-drawn_from = commit=$$(git rev-parse --short HEAD); changes=$$(git status --porcelain -- $(1)); \
-	drawn="commit $$commit$${changes:+ with uncommitted changes}"
+DRAWN_BY := $(LAYOUT_TCL) klayout/npn13g2.py klayout/extblock.py
+BLOCK_DRAWN_BY := block/ufrez_block.tcl block/ufrez_block.v block/setting.tcl lef/ufrez_site.lef \
+	klayout/merge.py klayout/blockgds.py $(DRAWN_BY) $(sort $(foreach cell,$(BLOCK_CELLS),cells/$(call family,$(cell))))
+last_commit = $(or $(shell git log -1 --format=%h -- $(1) 2>/dev/null),$(error no git commit changed $(1), so its picture has no commit to name))
+drawn_from = commit $(call last_commit,$(1))$(if $(shell git status --porcelain -- $(1) 2>/dev/null), with uncommitted changes)
 
 pictures: $(CELL_PICTURES) doc/pictures/ufrez_block.png
 
 $(CELL_PICTURES): doc/pictures/%.png: build/gds/%.gds klayout/picture.py
 	@echo "$$(date +%T) picture: $*"
 	@mkdir -p doc/pictures $(TMP)/picture-$*
-	@$(call drawn_from,cells/$* $(LAYOUT_TCL) klayout/npn13g2.py klayout/extblock.py); \
-	TMPDIR=$(TMP)/picture-$* $(KLAYOUT) -rd gds=$< -rd cell=$* -rd png=$@ -rd lyp=$(LYP) -rd source="$$drawn" \
+	TMPDIR=$(TMP)/picture-$* $(KLAYOUT) -rd gds=$< -rd cell=$* -rd png=$@ -rd lyp=$(LYP) \
+		-rd source="$(call drawn_from,cells/$(call family,$*) $(DRAWN_BY))" \
 		-rd width=1600 -rd height=800 -r klayout/picture.py
 
 # the whole block, about 1000 by 70 um, as one strip at 3 pixels a um
 doc/pictures/ufrez_block.png: build/block/ufrez_block.gds klayout/picture.py
 	@echo "$$(date +%T) picture: ufrez_block"
 	@mkdir -p doc/pictures $(TMP)/picture-block
-	@$(call drawn_from,. ':(exclude)doc'); \
 	TMPDIR=$(TMP)/picture-block $(KLAYOUT) -rd gds=$< -rd cell=ufrez_block -rd png=$@ -rd lyp=$(LYP) \
-		-rd source="$$drawn" -rd width=3000 -r klayout/picture.py
+		-rd source="$(call drawn_from,$(BLOCK_DRAWN_BY))" -rd width=3000 -r klayout/picture.py
 
 # The current-density row stands in for signoff's, which takes no figure
 # from a command that reads no netlist (signoff/pending).

@@ -83,6 +83,38 @@ test make-klayout-guard {a device step without the kit's PCell library fails the
         [llength [glob -nocomplain -directory [file join $copy build devices] *.gds]]
 } -result {1 1 0}
 
+# the parallel recipes under a one-thread OpenMP setting and a two-core mask
+test make-cores-one-thread {OMP_NUM_THREADS=1 under taskset -c 0,1 gives the rate bench and the router 2 cores} -body {
+    set environment [list OMP_NUM_THREADS=1 OMP_THREAD_LIMIT=1 PDK_ROOT=$::env(PDK_ROOT)]
+    set counts {}
+    foreach {goal pattern} {
+        build/report/cml_latch_rate_tt.txt {ffrate.tcl tt \S+ \S+\s+\\?\s*(\S+) >}
+        build/block/ufrez_block.odb {BLOCK_THREADS=(\S+) }
+    } {
+        set status [catch {exec env {*}$environment taskset -c 0,1 make --always-make \
+            --no-print-directory -n -C $root $goal < /dev/null 2>@1} output]
+        if {$status || ![regexp $pattern $output -> count]} {
+            lappend counts "$goal: $output"
+        } else {
+            lappend counts $count
+        }
+    }
+    set counts
+} -result {2 2}
+
+# an nproc ahead on PATH that prints no number
+test make-no-core-count {a core count that nproc cannot give stops the build} -body {
+    set bin [file join $scratch garbled_nproc]
+    file mkdir $bin
+    set handle [open [file join $bin nproc] w]
+    puts $handle "#!/bin/sh\necho many"
+    close $handle
+    file attributes [file join $bin nproc] -permissions 0755
+    set status [catch {exec env PATH=$bin:$::env(PATH) PDK_ROOT=$::env(PDK_ROOT) \
+        make --no-print-directory -n -C $root all < /dev/null 2>@1} output]
+    list $status [string match "*cannot count the cores: nproc gave 'many'*" $output]
+} -result {1 1}
+
 # A folder named like the kit's temporary file stands for another build's
 # file in a shared TMPDIR.
 test make-own-tmpdir {the device step keeps to its own temporary folder} -body {

@@ -174,6 +174,76 @@ test committed-shown {every committed picture is shown in a document whose capti
     set wrong
 } -result {}
 
+# The source line that make would give a picture: the commit and any note
+proc picture_source {folder goal} {
+    set status [catch {exec make --always-make --no-print-directory -n -C $folder $goal < /dev/null 2>@1} output]
+    if {$status} {
+        return "make failed: $output"
+    }
+    if {![regexp {source="([^"]*)"} $output -> source]} {
+        return "no source in: $output"
+    }
+    return $source
+}
+
+proc git_in {folder args} {
+    exec git -C $folder -c user.name=test -c user.email=test@nokit.invalid {*}$args
+}
+
+test committed-current {every committed picture names the last commit that changed what draws it} -body {
+    set wrong {}
+    foreach path $pictures {
+        set name [file rootname [file tail $path]]
+        set source [picture_source $::root doc/pictures/$name.png]
+        regsub { with uncommitted changes$} $source {} source
+        if {[catch {picture_commit $path} commit] || $commit ne $source} {
+            lappend wrong "$name: '$commit', where make names '$source'"
+        }
+    }
+    set wrong
+} -result {}
+
+# A clone in which one commit changes cml_latch's layout and a later one
+# only the README
+test source-last-change {a picture names the last commit that changed its layout, not the newest} -body {
+    set clone [file join $scratch clone]
+    exec git clone --quiet $::root $clone
+    file copy -force [file join $::root Makefile] $clone
+    set layout [file join $clone cells cml_latch cml_latch.tcl]
+    set handle [open $layout a]
+    puts $handle "# test change"
+    close $handle
+    git_in $clone commit --quiet -m "layout change" -- cells/cml_latch/cml_latch.tcl
+    set changed [git_in $clone log -1 --format=%h]
+    set handle [open [file join $clone README.md] a]
+    puts $handle "test change"
+    close $handle
+    git_in $clone commit --quiet -m "text change" -- README.md
+    set newest [git_in $clone log -1 --format=%h]
+    set latch [picture_source $clone doc/pictures/cml_latch.png]
+    set bias [picture_source $clone doc/pictures/cml_bias.png]
+    list [expr {$latch eq "commit $changed"}] [expr {$bias ni [list "commit $changed" "commit $newest"]}] \
+        [string match "commit *" $bias]
+} -result {1 1 1}
+
+test source-uncommitted {an uncommitted change to a filler's layout source is named} -body {
+    set clone [file join $scratch clone]
+    set before [picture_source $clone doc/pictures/cml_fill_8.png]
+    set handle [open [file join $clone cells cml_fill cml_fill.tcl] a]
+    puts $handle "# test change"
+    close $handle
+    expr {[picture_source $clone doc/pictures/cml_fill_8.png] eq "$before with uncommitted changes"}
+} -result 1
+
+test source-no-git {outside a git checkout a picture has no commit to name, and make stops} -body {
+    set copy [file join $scratch nogit]
+    file mkdir $copy
+    foreach item {Makefile cells tcl klayout} {
+        file copy [file join $::root $item] $copy
+    }
+    string match "*no git commit changed*" [picture_source $copy doc/pictures/cml_latch.png]
+} -result 1
+
 test png-garbled {a PNG with a damaged chunk is refused} -body {
     set handle [open [lindex $pictures 0] rb]
     set data [read $handle]

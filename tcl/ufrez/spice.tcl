@@ -164,8 +164,12 @@ proc ufrez::spice::run_many {decks {workers {}} {timeout {}}} {
     return $result
 }
 
+# GNU nproc gives OMP_NUM_THREADS or OMP_THREAD_LIMIT where either is set,
+# so a caller's one-thread setting would leave one worker. Both are dropped
+# for the count, while the affinity mask from taskset still counts.
 proc ufrez::spice::cores {} {
-    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+    if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} count]
+            || ![string is integer -strict $count] || $count < 1} {
         error "ufrez::spice: cannot read the core count from nproc"
     }
     return $count
