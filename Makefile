@@ -71,7 +71,7 @@ BLOCK_CELLS := cml_bias cml_load_term cml_latch $(FILLS)
 BLOCK_LEF := $(BLOCK_CELLS:%=build/lef/%.lef)
 # the block needs every row cell drawn so far
 BLOCK := $(if $(filter-out $(CELLS),$(BLOCK_CELLS)),,build/block/ufrez_block.gds build/block/vee_drops.txt)
-SIMULATION_TCL := $(wildcard tcl/ufrez/spice.tcl tcl/ufrez/characterise.tcl tcl/ufrez/liberty.tcl)
+SIMULATION_TCL := $(wildcard tcl/ufrez/spice.tcl tcl/ufrez/characterise.tcl tcl/ufrez/liberty.tcl tcl/ufrez/verilog.tcl)
 
 .PHONY: all devices cells liberty verilog block density test unit signoff views pictures clean
 

@@ -178,6 +178,228 @@ test bisect-high-end-misses {a search whose high end still fails fails} -body {
     fails {ufrez::characterise::bisect {a} fake_trial fake_judge -60 60 0.2 2 fake_runner} {*holds no boundary*}
 } -result failed
 
+test bisect-runner-short {a runner that gives back one output short fails} -body {
+    array set ::boundary {a 3.37 b -12.5}
+    proc short_runner {decks workers} {
+        lrange [fake_runner $decks $workers] 0 end-1
+    }
+    fails {ufrez::characterise::bisect {a b} fake_trial fake_judge -60 60 0.2 2 short_runner} \
+        {2 decks gave 1 outputs}
+} -result failed
+
+test bisect-names-deck {a trial output the judge finds wrong names its own deck} -body {
+    array set ::boundary {a 3.37 b -12.5}
+    proc picky_judge {key output} {
+        if {$key eq "b"} {
+            error "Q - Q_N ends at 0.03 V, neither value"
+        }
+        return $output
+    }
+    fails {ufrez::characterise::bisect {a b} fake_trial picky_judge -60 60 0.2 2 fake_runner} \
+        {*neither value (deck b -60)}
+} -result failed
+
+test run-decks-twice {a deck given twice fails rather than sharing one output} -setup {
+    proc echo_runner {decks workers} {
+        return $decks
+    }
+} -body {
+    fails {ufrez::characterise::run_decks {a b a} 1 echo_runner} {deck a is run twice}
+} -result failed
+
+test read-output-not-run {reading a deck that was not run fails} -body {
+    fails {ufrez::characterise::read_output [dict create a.sp x] b.sp read_capacitance} {deck b.sp was not run}
+} -result failed
+
+# ngspice stand-in: a delay output with every arc, a capacitance output
+# of every input pin, and trials that catch where D changes more than
+# 2 ps before CK closes. The mode shapes the outputs: full, short (the
+# last one left off), extra (the last one twice), garbled (the arcs of
+# delay_15_10 left off) or stop (fails at once, to show a run started).
+
+proc stand_in_output {deck} {
+    set marker $ufrez::spice::marker
+    set folder [file tail [file dirname $deck]]
+    switch -- [file tail $deck] {
+        delay.sp {
+            set text ""
+            if {$::stand_in_mode ne "garbled" || $folder ne "delay_15_10"} {
+                foreach tag [ufrez::characterise::delay_tags cml_latch] {
+                    append text "arc $tag delay 7.5e-12 slew 1.05e-11 start 3.0 end 3.3\n"
+                }
+            }
+            foreach index {0 1 2 3} {
+                append text "supply $index current -1.85e-3\n"
+            }
+            return "$text$marker\n"
+        }
+        capacitance.sp {
+            if {$folder ne "capacitance"} {
+                return "pin $folder ac 1e9 capacitance 5e-15\n$marker\n"
+            }
+            set text ""
+            foreach pin {D D_N CK CK_N} {
+                append text "pin $pin 1 200 capacitance 1.5e-14\n"
+            }
+            return "$text$marker\n"
+        }
+        trial.sp {
+            lassign [split $folder _] kind bit clock_slew data_slew offset
+            set offset [string map {p . m -} $offset]
+            set sense [expr {$bit ? 1 : -1}]
+            set after [expr {$offset < -2 ? 0.3 * $sense : -0.3 * $sense}]
+            return "trial result before [expr {-0.3 * $sense}] after $after\n$marker\n"
+        }
+    }
+    error "the stand-in has no output for $deck"
+}
+
+proc stand_in_runner {decks workers} {
+    lappend ::stand_in_calls [llength $decks]
+    if {$::stand_in_mode eq "stop"} {
+        error "stand-in runner called with [llength $decks] decks"
+    }
+    set outputs [lmap deck $decks {stand_in_output $deck}]
+    switch -- $::stand_in_mode {
+        short {
+            set outputs [lrange $outputs 0 end-1]
+        }
+        extra {
+            lappend outputs [lindex $outputs end]
+        }
+    }
+    return $outputs
+}
+
+# Runs a script with the stand-in in place of ufrez::spice::run_many
+proc with_stand_in {mode script} {
+    set ::stand_in_mode $mode
+    set ::stand_in_calls {}
+    rename ::ufrez::spice::run_many ::saved_run_many
+    proc ::ufrez::spice::run_many {decks {workers {}} {timeout {}}} {
+        stand_in_runner $decks $workers
+    }
+    set code [catch {uplevel 1 $script} result options]
+    rename ::ufrez::spice::run_many {}
+    rename ::saved_run_many ::ufrez::spice::run_many
+    return -options $options $result
+}
+
+set schematics [list [file join $root cells cml_latch cml_latch.spice] [file join $root cells cml_bias cml_bias.spice]]
+set lef_folder [file join $cases lef]
+
+# decks and outputs
+
+test measure-outputs-short {outputs one short fail as such, not as a capacitance deck's fault} -body {
+    set message [fails {with_stand_in short {
+        ufrez::characterise::measure cml_latch tt $schematics [file join $scratch short]
+    }} {10 decks gave 9 outputs}]
+    list $message [string match *capacitance.sp* $message]
+} -result {failed 0}
+
+test measure-outputs-extra {an output more than decks fails} -body {
+    fails {with_stand_in extra {
+        ufrez::characterise::measure cml_latch tt $schematics [file join $scratch extra]
+    }} {10 decks gave 11 outputs}
+} -result failed
+
+test measure-names-deck {a delay output found wrong names its own deck} -body {
+    fails {with_stand_in garbled {
+        ufrez::characterise::measure cml_latch tt $schematics [file join $scratch garbled]
+    }} {no measure of arc data_rise_Q in the ngspice output (deck */garbled/delay_15_10/delay.sp)}
+} -result failed
+
+test plain-capacitance-short {a plain cell's outputs one short fail} -body {
+    set pins {{A INOUT SIGNAL} {A_N INOUT SIGNAL} {VCC INOUT POWER}}
+    fails {with_stand_in short {
+        ufrez::characterise::plain_capacitance known_term tt [list [file join $cases known_cap.spice]] \
+            $pins [file join $scratch plain_short]
+    }} {2 decks gave 1 outputs}
+} -result failed
+
+# LEFs before the runs
+
+test main-lef-control {with the right LEF folder the runner is reached} -body {
+    set work [file join $scratch control]
+    list [fails {with_stand_in stop {
+        ufrez::characterise::main [list tt [file join $work out.lib] $work $lef_folder {*}$schematics -plain cml_bias]
+    }} {stand-in runner called with 10 decks}] $::stand_in_calls [file isdirectory $work]
+} -result {failed 10 1}
+
+test main-lef-folder {a wrong LEF folder fails before any run} -body {
+    set work [file join $scratch wrong_folder]
+    set wrong [file join $scratch nokit_lef]
+    list [fails {with_stand_in stop {
+        ufrez::characterise::main [list tt [file join $work out.lib] $work $wrong {*}$schematics]
+    }} "*cannot read LEF $wrong/cml_latch.lef"] $::stand_in_calls [file exists $work]
+} -result {failed {} 0}
+
+test main-lef-plain {a plain cell's missing LEF fails before the logic cell's runs} -body {
+    set work [file join $scratch wrong_plain]
+    list [fails {with_stand_in stop {
+        ufrez::characterise::main [list tt [file join $work out.lib] $work $lef_folder {*}$schematics -plain cml_load_term]
+    }} "*cannot read LEF $lef_folder/cml_load_term.lef"] $::stand_in_calls [file exists $work]
+} -result {failed {} 0}
+
+test main-lef-port {a plain cell's LEF pin that no netlist port matches fails before any run} -body {
+    set folder [file join $scratch lef_port]
+    file mkdir $folder
+    file copy -force [file join $lef_folder cml_latch.lef] $folder
+    set text [ufrez::spice::read_text [file join $lef_folder cml_bias.lef] LEF]
+    set handle [open [file join $folder cml_bias.lef] w]
+    puts -nonewline $handle [string map {"  PIN VCC\n" "  PIN A\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n  END A\n  PIN VCC\n"} $text]
+    close $handle
+    set work [file join $scratch port_work]
+    list [fails {with_stand_in stop {
+        ufrez::characterise::main [list tt [file join $work out.lib] $work $folder {*}$schematics -plain cml_bias]
+    }} {cml_bias: LEF pin A is no port of the netlist}] $::stand_in_calls [file exists $work]
+} -result {failed {} 0}
+
+# whole runs on the stand-in
+
+package require ufrez::verilog
+
+test main-writes {a whole run writes a library that reads back, setup and hold at the stand-in's boundary} -body {
+    set work [file join $scratch whole]
+    set liberty [file join $scratch whole.lib]
+    with_stand_in full {
+        ufrez::characterise::main [list tt $liberty $work $lef_folder {*}$schematics -plain cml_bias]
+    }
+    set found {}
+    foreach arc [dict get [ufrez::verilog::read_cell $liberty cml_latch] pins D arcs] {
+        set values [concat {*}[dict get $arc tables rise_constraint values]]
+        lappend found [dict get $arc type] [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]
+    }
+    list [lindex $found 0] [expr {[lindex $found 1] > 2 && [lindex $found 2] <= 2.2}] \
+        [lindex $found 3] [expr {[lindex $found 4] >= -2 && [lindex $found 5] <= -1.8}] \
+        [lsort [dict keys [dict get [ufrez::verilog::read_cell $liberty cml_bias] pins]]]
+} -result {setup_falling 1 hold_falling 1 {VB VCC VEE}}
+
+# A planted writer bug: the plain cell's closing brace left out of a copy
+# of the writer. The copy replaces the writer's procs for this test only.
+test main-broken-writer {a run whose writer drops a closing brace fails} -setup {
+    set writer [file join $root tcl ufrez liberty.tcl]
+    set text [ufrez::spice::read_text $writer Tcl]
+    set line {    lappend lines "  \}"}
+    set pattern "$line\n    return \[join \$lines \\n\]\n\}\n\n# A whole library"
+    set index [string first $pattern $text]
+    if {$index < 0} {
+        error "the planted patch no longer applies to the writer"
+    }
+    set planted [file join $scratch planted_liberty.tcl]
+    set handle [open $planted w]
+    puts -nonewline $handle [string replace $text $index [expr {$index + [string length $line]}] ""]
+    close $handle
+    source $planted
+} -body {
+    set work [file join $scratch planted]
+    fails {with_stand_in full {
+        ufrez::characterise::main [list tt [file join $scratch planted.lib] $work $lef_folder {*}$schematics -plain cml_bias]
+    }} {*never closed*}
+} -cleanup {
+    source $writer
+} -result failed
+
 # deck writing
 
 test pwl-ramp {a 12 ps slew is a 20 ps ramp centred on its time} -body {
@@ -222,8 +444,6 @@ test lef-size {the cell's size from its LEF, and a LEF without it fails} -body {
 } -result {{30.720 30.240} failed}
 
 # real runs on the schematics, one trial each
-
-set schematics [list [file join $root cells cml_latch cml_latch.spice] [file join $root cells cml_bias cml_bias.spice]]
 
 test trial-runs {a setup trial well before the closing edge catches, one well after does not} -body {
     set caught {}

@@ -458,6 +458,36 @@ proc ufrez::characterise::read_capacitance {output} {
     return $result
 }
 
+# Runs decks and gives back a dict from each deck to its own output. The
+# outputs are paired by position only here, so a runner that gives back
+# more or fewer outputs than decks fails rather than shifting the pairs.
+proc ufrez::characterise::run_decks {decks workers {runner ufrez::spice::run_many}} {
+    set outputs [{*}$runner $decks $workers]
+    if {[llength $outputs] != [llength $decks]} {
+        error "[llength $decks] decks gave [llength $outputs] outputs"
+    }
+    set result [dict create]
+    foreach deck $decks output $outputs {
+        if {[dict exists $result $deck]} {
+            error "deck $deck is run twice"
+        }
+        dict set result $deck $output
+    }
+    return $result
+}
+
+# A deck's output through a reader, a command prefix that takes the
+# output last; what the reader finds wrong names the deck
+proc ufrez::characterise::read_output {outputs deck reader} {
+    if {![dict exists $outputs $deck]} {
+        error "deck $deck was not run"
+    }
+    if {[catch {{*}$reader [dict get $outputs $deck]} found]} {
+        error "$found (deck $deck)"
+    }
+    return $found
+}
+
 # Bisection of several searches at once: each round runs one trial of
 # every search in parallel. `trial` is a command prefix called with a
 # search key and an offset that gives back a deck; `judge` with the key
@@ -476,9 +506,10 @@ proc ufrez::characterise::bisect {keys trial judge low high resolution workers {
         foreach key $keys {
             lappend decks [{*}$trial $key $end]
         }
-        foreach key $keys output [{*}$runner $decks $workers] {
-            if {[{*}$judge $key $output] != $want} {
-                error "$key: the trial at $end ps [expr {$want ? "misses" : "catches"}], so the search range $low to $high ps holds no boundary"
+        set outputs [run_decks $decks $workers $runner]
+        foreach key $keys deck $decks {
+            if {[read_output $outputs $deck [list {*}$judge $key]] != $want} {
+                error "$key: the trial at $end ps [expr {$want ? "misses" : "catches"}], so the search range $low to $high ps holds no boundary (deck $deck)"
             }
         }
     }
@@ -501,9 +532,10 @@ proc ufrez::characterise::bisect {keys trial judge low high resolution workers {
             lappend middles $middle
             lappend decks [{*}$trial $key $middle]
         }
-        foreach key $open middle $middles output [{*}$runner $decks $workers] {
+        set outputs [run_decks $decks $workers $runner]
+        foreach key $open middle $middles deck $decks {
             lassign [dict get $bounds $key] miss catch
-            if {[{*}$judge $key $output]} {
+            if {[read_output $outputs $deck [list {*}$judge $key]]} {
                 dict set bounds $key [list $miss $middle]
             } else {
                 dict set bounds $key [list $middle $catch]
@@ -544,39 +576,31 @@ proc ufrez::characterise::measure {cell corner netlists folder {workers {}}} {
     set tags [delay_tags $cell]
 
     # delay tables and pin capacitance
-    set decks {}
+    set delay_decks {}
     foreach slew $slews {
         foreach load $loads {
-            lappend decks [ufrez::spice::write_deck [file join $folder delay_${slew}_$load] delay \
+            lappend delay_decks [ufrez::spice::write_deck [file join $folder delay_${slew}_$load] delay \
                 [delay_deck $cell $corner $netlists $slew $load]]
         }
     }
-    lappend decks [ufrez::spice::write_deck [file join $folder capacitance] capacitance \
+    set capacitance_deck [ufrez::spice::write_deck [file join $folder capacitance] capacitance \
         [capacitance_deck $cell $corner $netlists]]
-    set outputs [ufrez::spice::run_many $decks $workers]
+    set outputs [run_decks [list {*}$delay_decks $capacitance_deck] $workers]
 
     set result [dict create cell $cell corner $corner slews $slews loads $loads]
     set supply {}
-    set index 0
-    foreach slew $slews {
-        foreach load $loads {
-            set deck [lindex $decks $index]
-            if {[catch {read_delays [lindex $outputs $index] $tags} found]} {
-                error "$found (deck $deck)"
+    set delay_reader [list apply {{tags output} {read_delays $output $tags} ::ufrez::characterise} $tags]
+    foreach deck $delay_decks {
+        set found [read_output $outputs $deck $delay_reader]
+        foreach tag $tags {
+            foreach name {delay slew} {
+                dict lappend result $name,$tag [dict get $found $tag $name]
             }
-            foreach tag $tags {
-                foreach name {delay slew} {
-                    dict lappend result $name,$tag [dict get $found $tag $name]
-                }
-            }
-            lappend supply {*}[dict get $found supply]
-            incr index
         }
+        lappend supply {*}[dict get $found supply]
     }
     dict set result supply_ma [largest $supply]
-    if {[catch {read_capacitance [lindex $outputs end]} found]} {
-        error "$found (deck [lindex $decks end])"
-    }
+    set found [read_output $outputs $capacitance_deck read_capacitance]
     dict for {pin values} $found {
         dict set result capacitance,$pin [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
     }
@@ -620,10 +644,8 @@ proc ufrez::characterise::largest {values} {
     return $best
 }
 
-# Pin capacitance of a cell without logic: every signal pin but the tail
-# bias, which only passes through or is driven, where the netlists hold the
-# cell; a cell they lack has none measured
-proc ufrez::characterise::plain_capacitance {cell corner netlists pins folder} {
+# A cell's ports in the netlists, or none where they lack the cell
+proc ufrez::characterise::netlist_ports {cell netlists} {
     set ports {}
     foreach netlist $netlists {
         set found [ufrez::spice::read_netlist $netlist]
@@ -631,11 +653,13 @@ proc ufrez::characterise::plain_capacitance {cell corner netlists pins folder} {
             set ports [dict get $found $cell ports]
         }
     }
-    set measured [dict create]
-    if {![llength $ports]} {
-        return $measured
-    }
-    set decks {}
+    return $ports
+}
+
+# The LEF pins of a cell without logic whose capacitance is measured:
+# every signal pin but the tail bias, which only passes through or is
+# driven, and each must be a port of the netlist
+proc ufrez::characterise::measured_pins {cell ports pins} {
     set names {}
     foreach pin $pins {
         lassign $pin name direction use
@@ -646,13 +670,27 @@ proc ufrez::characterise::plain_capacitance {cell corner netlists pins folder} {
             error "$cell: LEF pin $name is no port of the netlist"
         }
         lappend names $name
+    }
+    return $names
+}
+
+# Pin capacitance of a cell without logic where the netlists hold the
+# cell; a cell they lack has none measured
+proc ufrez::characterise::plain_capacitance {cell corner netlists pins folder} {
+    set ports [netlist_ports $cell $netlists]
+    set measured [dict create]
+    if {![llength $ports]} {
+        return $measured
+    }
+    set names [measured_pins $cell $ports $pins]
+    set decks {}
+    foreach name $names {
         lappend decks [ufrez::spice::write_deck [file join $folder $name] capacitance \
             [plain_capacitance_deck $cell $corner $netlists $ports $name]]
     }
-    foreach name $names deck $decks output [ufrez::spice::run_many $decks] {
-        if {[catch {read_capacitance $output} found]} {
-            error "$found (deck $deck)"
-        }
+    set outputs [run_decks $decks {}]
+    foreach name $names deck $decks {
+        set found [read_output $outputs $deck read_capacitance]
         if {![dict exists $found $name]} {
             error "no capacitance of $name in the ngspice output (deck $deck)"
         }
@@ -726,23 +764,34 @@ proc ufrez::characterise::main {arguments} {
     if {![llength $cells]} {
         error "no cell of the netlists has a characterisation setup"
     }
-    set results {}
+
+    # Every LEF is read before the first ngspice run, because the runs
+    # take minutes and a wrong LEF folder would only show after them.
+    set sizes [dict create]
     foreach cell $cells {
-        set result [measure $cell $corner $netlists [file join $folder $cell]]
-        dict set result size [lef_size [file join $lef_folder $cell.lef] $cell]
-        lappend results $result
+        dict set sizes $cell [lef_size [file join $lef_folder $cell.lef] $cell]
     }
-    set plain {}
+    set plain_lefs {}
     foreach cell $plain_cells {
         set lef [file join $lef_folder $cell.lef]
         set pins [lef_pins $lef $cell]
-        lappend plain $cell [lef_size $lef $cell] $pins \
+        measured_pins $cell [netlist_ports $cell $netlists] $pins
+        lappend plain_lefs $cell [lef_size $lef $cell] $pins
+    }
+
+    set results {}
+    foreach cell $cells {
+        set result [measure $cell $corner $netlists [file join $folder $cell]]
+        dict set result size [dict get $sizes $cell]
+        lappend results $result
+    }
+    set plain {}
+    foreach {cell size pins} $plain_lefs {
+        lappend plain $cell $size $pins \
             [plain_capacitance $cell $corner $netlists $pins [file join $folder $cell]]
     }
-    set handle [open $liberty w]
-    puts -nonewline $handle [ufrez::liberty::library ufrez_$corner $corner \
-        [dict get $setting vdd] [dict get $setting temp] $results $plain]
-    close $handle
+    ufrez::liberty::write $liberty ufrez_$corner $corner [dict get $setting vdd] \
+        [dict get $setting temp] $results $plain
 }
 
 package provide ufrez::characterise 1.0

@@ -1,9 +1,10 @@
 # Ufrez Liberty writer: one library a corner from the characteriser's results
 
 package require Tcl 8.6
+package require ufrez::verilog 1.0
 
 namespace eval ufrez::liberty {
-    namespace export library cell plain_cell table
+    namespace export library cell plain_cell table write check
 
     # pins of a latch cell and the tags of its measured arcs
     variable latch_pins {
@@ -211,6 +212,66 @@ proc ufrez::liberty::library {name corner vdd temperature results {plain {}}} {
     }
     lappend lines "\}"
     return [join $lines \n]\n
+}
+
+# Writes a library and reads it back with the Verilog writer's reader,
+# because a file that no tool reads until sign-off can be broken unseen
+proc ufrez::liberty::write {file name corner vdd temperature results {plain {}}} {
+    set text [library $name $corner $vdd $temperature $results $plain]
+    set handle [open $file w]
+    puts -nonewline $handle $text
+    close $handle
+    check $file $results $plain
+    return $file
+}
+
+# The file must parse and hold exactly the cells written, in their order,
+# each with its pins and a latch cell with its arcs
+proc ufrez::liberty::check {file results {plain {}}} {
+    variable latch_pins
+
+    # pins of each cell, and for a latch cell its arcs: pin, related pin
+    # and timing type
+    set latch_arcs [list \
+        D CK setup_falling D CK hold_falling \
+        Q D combinational Q CK rising_edge \
+        Q_N D combinational Q_N CK rising_edge]
+    set expected {}
+    foreach result $results {
+        lappend expected [dict get $result cell] \
+            [list VCC VEE VB D D_N CK CK_N {*}[dict keys $latch_pins]] $latch_arcs
+    }
+    foreach {cell size pins capacitances} $plain {
+        lappend expected $cell [lmap pin $pins {lindex $pin 0}] {}
+    }
+
+    set library [ufrez::verilog::parse $file]
+    set found {}
+    foreach group [dict get $library groups] {
+        if {[dict get $group kind] eq "cell"} {
+            lappend found [lindex [dict get $group args] 0]
+        }
+    }
+    set written [lmap {cell names arcs} $expected {set cell}]
+    if {$found ne $written} {
+        error "$file holds cells [join $found {, }] where [join $written {, }] were written"
+    }
+
+    foreach {cell names wanted} $expected {
+        set pins [dict get [ufrez::verilog::read_cell $file $cell] pins]
+        if {[lsort [dict keys $pins]] ne [lsort $names]} {
+            error "$file: cell $cell has pins [join [dict keys $pins] {, }] where [join $names {, }] were written"
+        }
+        set arcs {}
+        dict for {pin entry} $pins {
+            foreach arc [dict get $entry arcs] {
+                lappend arcs $pin [dict get $arc related] [dict get $arc type]
+            }
+        }
+        if {$arcs ne $wanted} {
+            error "$file: cell $cell has the arcs {$arcs} where {$wanted} were written"
+        }
+    }
 }
 
 package provide ufrez::liberty 1.0
