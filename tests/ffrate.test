@@ -85,6 +85,7 @@ proc fake {plan rate batch} {
             pass {lappend outputs [output $rate [ramp 0 0.3]]}
             pass:* {lappend outputs [output $rate [ramp 0 [string range $outcome 5 end]]]}
             fail {lappend outputs [output $rate [ramp 0 0.3 {40}]]}
+            fail:* {lappend outputs [output $rate [ramp 0 [string range $outcome 5 end] {40}]]}
             case:* {lappend outputs [case_text [string range $outcome 5 end]]}
             crash {error "ngspice on phase $phase exited with status 1"}
         }
@@ -147,7 +148,7 @@ test compare-swing {the swing is taken inside runs of three only} -body {
 
 test compare-swing-none {with no run of three of one value the swing is empty, and a clean run on it fails} -body {
     set result [ufrez::ffrate::evaluate {0.3 -0.3 0.3 0.3 -0.3} {1 0 1 1 0} 1 0]
-    list [dict get $result swing] [fails {ufrez::ffrate::verdict $result [dict get $result swing]} {*not a positive number*}]
+    list [dict get $result swing] [fails {ufrez::ffrate::verdict $result [dict get $result swing]} {*'' is not a number*}]
 } -result {{} failed}
 
 test compare-flipped {one flipped bit fails} -body {
@@ -223,9 +224,50 @@ test eye-limit {an eye of exactly 20 % of the swing passes, just under fails} -b
     list [ufrez::ffrate::verdict {errors 0 eye 0.1} 0.5] [ufrez::ffrate::verdict {errors 0 eye 0.0999} 0.5]
 } -result {pass fail}
 
-test eye-bad-swing {a swing that is not a positive number fails} -body {
-    list [fails {ufrez::ffrate::verdict {errors 0 eye 0.1} 0} {*not a positive number*}] \
-        [fails {ufrez::ffrate::verdict {errors 0 eye 0.1} {}} {*not a positive number*}]
+test eye-bad-swing {a swing that is not a number fails, and one of zero is under the stated swing} -body {
+    list [fails {ufrez::ffrate::verdict {errors 0 eye 0.1} 0} {*reference swing 0 V*under*}] \
+        [fails {ufrez::ffrate::verdict {errors 0 eye 0.1} {}} {*'' is not a number*}]
+} -result {failed failed}
+
+# the cell's stated swing, 0.25 V single-ended, is 0.5 V of Q - Q_N
+test swing-floor-figure {the held swing is the locked row swing_min, and the floor of Q - Q_N twice it} -body {
+    set limits [ufrez::spice::read_text [file join $root signoff ufrez.limits.toml] limits]
+    set row {}
+    foreach block [regexp -all -inline {\[\[spec\]\][^\[]*} $limits] {
+        if {[regexp -line {^name = "swing_min"$} $block]} {
+            regexp -line {^min = (\S+)$} $block -> row
+        }
+    }
+    list [expr {$row == $ufrez::ffrate::swing_min_v}] $ufrez::ffrate::swing_floor_v
+} -result {1 0.5}
+
+test eye-swing-floor {a reference swing just under 0.5 V fails the bench; at or just over it is judged} -body {
+    list [fails {ufrez::ffrate::verdict {errors 0 eye 0.2} 0.4999} \
+            "*reference swing 0.4999 V of Q - Q_N is under the cell's stated swing of 0.5 V (0.25 V single-ended)*"] \
+        [ufrez::ffrate::verdict {errors 0 eye 0.2} 0.5] [ufrez::ffrate::verdict {errors 0 eye 0.2} 0.5001] \
+        [ufrez::ffrate::verdict {errors 0 eye 0.0999} 0.5]
+} -result {failed pass pass fail}
+
+test eye-swing-floor-wrong-bits {a run with a wrong bit fails as before, whatever the swing} -body {
+    list [ufrez::ffrate::verdict {errors 1 eye 0.2} 1.1e-6] [ufrez::ffrate::verdict {errors 3 eye -0.1} {}]
+} -result {fail fail}
+
+test eye-zero {with no wrong bit, an eye under 0.05 mV, which the report prints as 0.0000 V, fails the bench; at or over it is judged} -body {
+    list [fails {ufrez::ffrate::verdict {errors 0 eye 0.0000499} 0.6} "*eye of 4.99e-05 V with no wrong bit is zero*"] \
+        [fails {ufrez::ffrate::verdict {errors 0 eye 0.0} 0.6} "*eye of 0 V*zero*"] \
+        [fails {ufrez::ffrate::verdict {errors 0 eye -0.1} 0.6} "*eye of -0.1 V*zero*"] \
+        [ufrez::ffrate::verdict {errors 0 eye 0.00005} 0.6] [ufrez::ffrate::verdict {errors 0 eye 0.12} 0.6]
+} -result {failed failed failed fail pass}
+
+test eye-zero-wrong-bits {an eye of exactly zero with wrong bits, as a stuck output gives, is an ordinary fail} -body {
+    set stuck [ufrez::ffrate::evaluate {0.3 0.3 0.3 0.3} {1 0 1 0} 1 0]
+    list [dict get $stuck errors] [dict get $stuck eye] [ufrez::ffrate::verdict $stuck 0.6]
+} -result {2 0.0 fail}
+
+test eye-guard-order {a dead run, under both guards, fails on its swing; a live swing with a zero eye fails on the eye} -body {
+    # the dead latch case's phase 0 at 20 Gb/s: no wrong bit, eye 0.18 uV, swing 1.1 uV
+    list [fails {ufrez::ffrate::verdict {errors 0 eye 1.8e-7} 1.14e-6} "*reference swing 1.14e-06 V*under*"] \
+        [fails {ufrez::ffrate::verdict {errors 0 eye 1.8e-7} 0.6} "*eye of 1.8e-07 V*zero*"]
 } -result {failed failed}
 
 test eye-lowest-rate-swing {later rates are judged on the swing at 20 Gb/s, not their own} -body {
@@ -289,7 +331,7 @@ test scan-lowest {failing at 20 reports below 20 Gb/s with no swing} -body {
 
 test scan-first-phase {the first passing phase wins whichever has the wider eye} -body {
     set plans {}
-    foreach {early late} {0.2 0.3 0.3 0.2} {
+    foreach {early late} {0.26 0.3 0.3 0.26} {
         set plan [plan_all pass 30]
         dict set plan 20 [list fail fail pass:$early fail fail pass:$late fail fail]
         set scan [scan_plan $plan 8]
@@ -301,11 +343,60 @@ test scan-first-phase {the first passing phase wins whichever has the wider eye}
 
 test scan-phase-batches {phases run in batches of the core count and stop after the batch that passes} -body {
     set plan [plan_all pass 40]
-    dict set plan 20 {fail fail fail pass:0.2 pass fail}
+    dict set plan 20 {fail fail fail pass:0.26 pass fail}
     set scan [scan_plan $plan 2]
     set detail [lindex [dict get $scan details] 0]
     list [lrange $::calls 0 2] [dict get $detail passed phase] [format %.3f [dict get $scan swing]]
-} -result {{{20 {0 1}} {20 {2 3}} {30 {0 1}}} 3 0.400}
+} -result {{{20 {0 1}} {20 {2 3}} {30 {0 1}}} 3 0.520}
+
+test scan-swing-floor {a passing run at 20 Gb/s with a swing just under 0.5 V fails the bench; at 0.5 V it is the reference} -body {
+    set under [plan_all pass 40]
+    dict set under 20 pass:0.2499
+    set status [catch {scan_plan $under 2} message]
+    set at [plan_all pass 40]
+    dict set at 20 pass:0.25
+    set scan [scan_plan $at 2]
+    list $status $message [dict get $scan rate] [format %.4f [dict get $scan swing]]
+} -result {1 {20 Gb/s, phase 0: reference swing 0.4998 V of Q - Q_N is under the cell's stated swing of 0.5 V (0.25 V single-ended)} {30 Gb/s} 0.5000}
+
+test scan-swing-floor-batch {a run under the floor fails the bench before or after the passing run of its batch, not once the rate has passed} -body {
+    set found {}
+    foreach {outcomes cores} {{pass pass:0.2} 2 {pass:0.2 pass} 2 {pass pass:0.2} 1} {
+        set phase "wrong error"
+        set plan [plan_all pass 40]
+        dict set plan 20 $outcomes
+        if {[catch {scan_plan $plan $cores} message]} {
+            regexp {^20 Gb/s, phase (\d): reference swing 0.4 V of Q - Q_N is under} $message -> phase
+            lappend found $phase
+        } else {
+            lappend found [dict get $message rate]
+        }
+    }
+    set found
+} -result {1 0 {30 Gb/s}}
+
+# the ramp spans twice its amplitude
+test scan-dead-wrong-bits {at 20 Gb/s a run with wrong bits whose output spans under 0.5 V fails the bench, just over it is a fail} -body {
+    set status [catch {scan_plan [plan_all fail:0.2499] 2} message]
+    set over [scan_plan [plan_all fail:0.2501] 2]
+    list $status $message [dict get $over rate]
+} -result {1 {20 Gb/s, phase 0: Q - Q_N spans only 0.4998 V, under the cell's stated swing of 0.5 V} {below 20 Gb/s}}
+
+test scan-dead-later-rate {a run that spans under 0.5 V at a later rate is an ordinary fail} -body {
+    set plan [plan_all pass 40]
+    dict set plan 30 fail:0.000001
+    dict get [scan_plan $plan 2] rate
+} -result {20 Gb/s}
+
+test scan-eye-zero {a run with no wrong bit and an eye of zero at a later rate fails the bench; an eye just over zero fails the rate} -body {
+    # the ramp's eye is twice its amplitude: 4e-05 V, then 6e-05 V
+    set zero [plan_all pass 50]
+    dict set zero 40 pass:0.00002
+    set status [catch {scan_plan $zero} message]
+    set over [plan_all pass 50]
+    dict set over 40 pass:0.00003
+    list $status $message [dict get [scan_plan $over] rate]
+} -result {1 {40 Gb/s, phase 0: eye of 4e-05 V with no wrong bit is zero (under 5e-05 V)} {30 Gb/s}}
 
 test scan-cores {a core count below 1 fails} -body {
     fails {scan_plan [plan_all pass] 0} {*core count*}
@@ -512,6 +603,17 @@ test script-failure-no-report {a bench that fails exits 1 and leaves no report, 
         [file join $cases reordered.spice] $report 2>@1} message]
     list $status [string match "*unknown corner 'nokit'*" $message] [file exists $report]
 } -result {1 1 0}
+
+test script-dead-latch {the cml_latch schematic without XQTAIL fails on its swing in the first batch at 20 Gb/s and leaves no report} -body {
+    set report [file join $scratch dead.txt]
+    set handle [open $report w]
+    puts $handle "max_rate: 20 Gb/s"
+    close $handle
+    set status [catch {exec tclsh [file join $root tcl ufrez ffrate.tcl] tt \
+        [file join $cases dead_latch.spice] $report 2 2>@1} message]
+    list $status [string match "ffrate: 20 Gb/s, phase 0: reference swing * V of Q - Q_N is under the cell's stated swing of 0.5 V*" $message] \
+        [file exists $report] [lsort [glob -nocomplain -tails -directory [file join $scratch dead_runs] *]]
+} -result {1 1 0 {20g_phase0 20g_phase1}}
 
 test script-usage {a wrong argument count or core count fails} -body {
     list [catch {exec tclsh [file join $root tcl ufrez ffrate.tcl] tt 2>@1} message] \

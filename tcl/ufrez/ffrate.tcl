@@ -23,6 +23,17 @@ namespace eval ufrez::ffrate {
     variable latency_max 4
     variable edge_fraction 0.2
     variable eye_fraction 0.2
+
+    # The cell's stated single-ended swing, the specification's swing_min
+    # row. A reference swing of Q - Q_N under twice it fails the bench, as
+    # does an output that spans less at the lowest rate.
+    variable swing_min_v 0.25
+    variable swing_floor_v [expr {2 * $swing_min_v}]
+
+    # A run with no wrong bit always has an eye above zero, so we take an
+    # eye the report would print as 0.0000 V as zero. It fails the bench.
+    variable eye_zero_v 0.00005
+
     variable seed {1 1 1 1 1 1 1}
 
     # fixed max step of UI/32, and a run stops after 8 times the points
@@ -316,6 +327,7 @@ proc ufrez::ffrate::evaluate {samples expected points latency_max} {
             set best [dict create latency $latency point $point errors $errors eye $eye swing $swing]
         }
     }
+    dict set best span [expr {[tcl::mathfunc::max {*}$samples] - [tcl::mathfunc::min {*}$samples]}]
     return $best
 }
 
@@ -323,16 +335,29 @@ proc ufrez::ffrate::mean {values} {
     expr {[tcl::mathop::+ {*}$values] / double([llength $values])}
 }
 
-# pass or fail of one judged run against a differential swing
+# Pass or fail of one judged run against a differential swing. With no
+# wrong bit, a swing under the floor or an eye of zero is an error,
+# because a dead latch gives both and would otherwise pass.
 proc ufrez::ffrate::verdict {result swing} {
     variable eye_fraction
+    variable swing_min_v
+    variable swing_floor_v
+    variable eye_zero_v
     if {[dict get $result errors] > 0} {
         return fail
     }
-    if {![ufrez::spice::is_number $swing] || $swing <= 0} {
-        error "reference swing '$swing' is not a positive number"
+    if {![ufrez::spice::is_number $swing]} {
+        error "reference swing '$swing' is not a number"
     }
-    if {[dict get $result eye] >= $eye_fraction * $swing} {
+    if {$swing < $swing_floor_v} {
+        error [format "reference swing %.4g V of Q - Q_N is under the cell's stated swing of %g V\
+            (%g V single-ended)" $swing $swing_floor_v $swing_min_v]
+    }
+    set eye [dict get $result eye]
+    if {$eye < $eye_zero_v} {
+        error [format "eye of %.4g V with no wrong bit is zero (under %g V)" $eye $eye_zero_v]
+    }
+    if {$eye >= $eye_fraction * $swing} {
         return pass
     }
     return fail
@@ -377,6 +402,7 @@ proc ufrez::ffrate::scan {runner cores} {
     variable points
     variable bits
     variable latency_max
+    variable swing_floor_v
     if {![string is integer -strict $cores] || $cores < 1} {
         error "core count '$cores' is not a whole number of 1 or more"
     }
@@ -410,7 +436,17 @@ proc ufrez::ffrate::scan {runner cores} {
             }
             foreach result $results {
                 set reference [expr {$swing eq "" ? [dict get $result swing] : $swing}]
-                dict set result verdict [verdict $result $reference]
+                if {[catch {verdict $result $reference} outcome]} {
+                    error "$rate Gb/s, phase [dict get $result phase]: $outcome"
+                }
+
+                # A dead output with wrong bits would otherwise end the
+                # scan as an ordinary "below" result.
+                if {$outcome eq "fail" && $rate == [lindex $rates 0] && [dict get $result span] < $swing_floor_v} {
+                    error [format "%s Gb/s, phase %d: Q - Q_N spans only %.4g V, under the cell's stated\
+                        swing of %g V" $rate [dict get $result phase] [dict get $result span] $swing_floor_v]
+                }
+                dict set result verdict $outcome
                 lappend tried $result
                 if {$passed eq "" && [dict get $result verdict] eq "pass"} {
                     set passed $result
@@ -472,6 +508,9 @@ proc ufrez::ffrate::report {corner netlist scan cores seconds} {
     variable lead
     variable edge_fraction
     variable eye_fraction
+    variable swing_min_v
+    variable swing_floor_v
+    variable eye_zero_v
     variable steps_per_ui
     variable step_cap_factor
     variable seed
@@ -496,7 +535,10 @@ proc ufrez::ffrate::report {corner netlist scan cores seconds} {
             bits (the latency) later; pass needs all $bits bits right and an eye of at least\
             [expr {round($eye_fraction * 100)}] % of the swing at [lindex $rates 0] Gb/s" \
         "swing: mean Q - Q_N of the ones minus that of the zeros, on the bits inside runs\
-            of three or more, at the passing phase and point of [lindex $rates 0] Gb/s"]
+            of three or more, at the passing phase and point of [lindex $rates 0] Gb/s.\
+            The bench fails on a swing under [format %g $swing_floor_v] V (twice the stated\
+            [format %g $swing_min_v] V single-ended) or a run with no wrong bit and an eye\
+            under [format %g $eye_zero_v] V"]
     foreach detail [dict get $scan details] {
         set rate [dict get $detail rate]
         set tried [dict get $detail tried]
