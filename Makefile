@@ -168,7 +168,8 @@ build/block/ufrez_block.gds: build/block/ufrez_block.def build/gds/ufrez.gds kla
 		-rd lefs="$(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef $(BLOCK_LEF)" -rd gds=build/gds/ufrez.gds \
 		-rd map=$(KIT)/libs.tech/klayout/tech/sg13g2.map -rd top=ufrez_block -rd out=$@ -r klayout/blockgds.py
 
-build/block/vee_drops.txt build/block/em_VCC.rpt build/block/em_VEE.rpt &: build/block/ufrez_block.odb block/power.tcl block/setting.tcl
+build/block/vee_drops.txt build/block/em_VCC.rpt build/block/em_VEE.rpt build/block/grid_VCC.spice build/block/grid_VEE.spice &: \
+		build/block/ufrez_block.odb block/power.tcl block/setting.tcl
 	BLOCK_OUT=build/block openroad -exit -no_init block/power.tcl > build/log/power.log 2>&1 \
 		|| { tail -n 20 build/log/power.log; exit 1; }
 
@@ -202,7 +203,7 @@ doc/pictures/ufrez_block.png: build/block/ufrez_block.gds klayout/picture.py
 
 # The current-density row stands in for signoff's, which takes no figure
 # from a command that reads no netlist (signoff/pending).
-density: $(BLOCK) tcl/ufrez/density.tcl block/point_currents.txt
+density: $(BLOCK) $(if $(BLOCK),build/block/grid_VCC.spice build/block/grid_VEE.spice) tcl/ufrez/density.tcl block/point_currents.txt
 	tclsh tcl/ufrez/density.tcl -gate build/block block/point_currents.txt
 
 # every part runs, and any failing fails the target

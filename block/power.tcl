@@ -27,10 +27,10 @@ foreach inst [$block getInsts] {
     if {![dict exists $current_ma $master]} {
         block_fail "no supply current for $master ([$inst getName])"
     }
+    # Every cell gets a power, zero too, because write_pg_spice stops
+    # (map::at) at a cell without one.
     set power [expr {[dict get $current_ma $master] * 1e-3 * $vdd}]
-    if {$power > 0} {
-        set_pdnsim_inst_power -inst [$inst getName] -power $power
-    }
+    set_pdnsim_inst_power -inst [$inst getName] -power $power
 }
 
 set_pdnsim_net_voltage -net VCC -voltage $vdd
@@ -40,6 +40,10 @@ foreach net {VCC VEE} {
         -em_outfile [file join $out em_$net.rpt] \
         -voltage_file [file join $out voltage_$net.rpt] \
         -error_file [file join $out errors_$net.rpt]
+
+    # The grid's resistors once more, for density.tcl to count the EM
+    # report's segments against, since a cut report would still parse.
+    write_pg_spice -net $net -source_type FULL [file join $out grid_$net.spice]
 }
 
 # Each row's unit tails and bias with the VEE voltage at their terminals,

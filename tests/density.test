@@ -28,7 +28,7 @@ proc case_text {name} {
 proc folder_with {name text} {
     set folder [file join $::scratch folder[incr ::folders]]
     file mkdir $folder
-    foreach file {em_VCC.rpt em_VEE.rpt} {
+    foreach file {em_VCC.rpt em_VEE.rpt grid_VCC.spice grid_VEE.spice} {
         file copy -force [file join $::cases $file] $folder
     }
     file copy -force [file join $::cases grid.def] [file join $folder ufrez_block.def]
@@ -134,6 +134,134 @@ test whole-case {the case block's worst is its VEE rail} -body {
     list [format %.4f [lindex $overall 0]] [string match "VEE Metal1 rail*" [lindex $overall 1]]
 } -result {0.7937 1}
 
+# The cells that feed the worst rail piece. Two latches draw 2 mA at 10 and
+# 15 um, between the VCC stacks at 2 and 30 um whose cuts end at 3.055 and
+# start at 28.945 um, and each is named with its share, the larger first.
+proc two_latches {first second} {
+    set text [string map [list "COMPONENTS 1 ;" "COMPONENTS 2 ;" \
+        "    - x1 cml_latch + FIRM ( 0 0 ) N ;" \
+        "    - $first cml_latch + FIRM ( 0 0 ) N ;\n    - $second cml_latch + FIRM ( 5000 0 ) N ;"] [case_text grid.def]]
+    set two [ufrez::density::read_def [write_case two.def $text] {VCC VEE}]
+    lindex [ufrez::density::worst [ufrez::density::rail_ratios VCC $two $::points]] 1
+}
+set near [expr {2.0 * (28.945 - 10.0) / (28.945 - 3.055)}]
+set far [expr {2.0 * (28.945 - 15.0) / (28.945 - 3.055)}]
+set place [format "VCC Metal1 rail of row0, 2.52 um wide at y = 30.24, x = %.2f to %.2f, beside the stack at x = 2.00" \
+    [expr {2.0 + 2.11 / 2}] [expr {30.0 - 2.11 / 2}]]
+
+test rail-feeders-larger-first {x1 at 10 um gives the larger share and is named first} -body {
+    two_latches x1 x2
+} -result [format "%s: %.3f mA, from x1 %.3f mA, x2 %.3f mA" $place [expr {$near + $far}] $near $far]
+
+test rail-feeders-larger-second {with the places swapped, x2 is named first} -body {
+    two_latches x2 x1
+} -result [format "%s: %.3f mA, from x2 %.3f mA, x1 %.3f mA" $place [expr {$near + $far}] $near $far]
+
+test whole-case-feeder {the whole case names its one cell on the worst rail piece} -body {
+    lassign [ufrez::density::check [folder_with "" ""] [file join $cases points.txt]] overall figures
+    lindex $overall 1
+} -result "VEE Metal1 rail of row0, 2.52 um wide at y = 0.00, x = 0.00 to 8.95, beside the stack at x = 10.00: 2.000 mA, from x1 2.000 mA"
+
+# every cell of the points placed, every placed cell with points
+test points-unknown-cell {a cell of the point currents that is not placed fails, though another cell's currents land} -body {
+    set text [string map {"COMPONENTS 1 ;" "COMPONENTS 2 ;\n    - x2 cml_bias + FIRM ( 0 0 ) N ;"} [case_text grid.def]]
+    ufrez::density::check [folder_with ufrez_block.def $text] [file join $cases points_misspelt.txt]
+} -returnCodes error -match glob -result {*cml_latchx is no cell of the block}
+
+test points-placed-without {a placed cell without point currents fails} -body {
+    set text [string map {"COMPONENTS 1 ;" "COMPONENTS 2 ;\n    - x2 cml_bias + FIRM ( 0 40000 ) N ;"} [case_text grid.def]]
+    ufrez::density::check [folder_with ufrez_block.def $text] [file join $cases points.txt]
+} -returnCodes error -match glob -result {*no point current for cml_bias, placed as x2}
+
+test points-filler-without {a filler needs no point currents} -body {
+    set text [string map {"COMPONENTS 1 ;" "COMPONENTS 2 ;\n    - FILLER_0_1 cml_fill_4 + SOURCE DIST + PLACED ( 27360 0 ) N ;"} \
+        [case_text grid.def]]
+    lassign [ufrez::density::check [folder_with ufrez_block.def $text] [file join $cases points.txt]] overall
+    format %.4f [lindex $overall 0]
+} -result 0.7937
+
+test def-source-dist {a component placed after other attributes is read} -body {
+    set text [string map {"COMPONENTS 1 ;" "COMPONENTS 2 ;\n    - x2 cml_bias + SOURCE DIST + PLACED ( 0 40000 ) FS ;"} [case_text grid.def]]
+    lindex [dict get [ufrez::density::read_def [write_case dist.def $text] {VCC VEE}] components] 0
+} -result {x2 cml_bias 0.0 40.0 MX}
+
+test def-unplaced {an unplaced component fails} -body {
+    set text [string map {"COMPONENTS 1 ;" "COMPONENTS 2 ;\n    - x2 cml_bias + UNPLACED ;"} [case_text grid.def]]
+    ufrez::density::read_def [write_case unplaced.def $text] {VCC VEE}
+} -returnCodes error -match glob -result {*component x2 is not placed}
+
+test def-component-count {fewer components than COMPONENTS says fails} -body {
+    set text [string map {"COMPONENTS 1 ;" "COMPONENTS 2 ;"} [case_text grid.def]]
+    ufrez::density::read_def [write_case count.def $text] {VCC VEE}
+} -returnCodes error -match glob -result {*COMPONENTS 2, but 1 read}
+
+test def-no-rows {a DEF without rows fails} -body {
+    set text [regsub {ROW [^\n]*\n} [case_text grid.def] ""]
+    ufrez::density::read_def [write_case norows.def $text] {VCC VEE}
+} -returnCodes error -match glob -result {*no ROW}
+
+# every segment of the EM report, counted against the grid netlist
+proc cut_report {name lines} {
+    set kept [lrange [split [string trimright [case_text $name] \n] \n] 0 $lines]
+    return [join $kept \n]\n
+}
+
+test em-cut {a report cut after any of its lines fails} -body {
+    set results {}
+    foreach lines {1 2 3 4} {
+        set folder [folder_with em_VCC.rpt [cut_report em_VCC.rpt $lines]]
+        lappend results [catch {ufrez::density::check $folder [file join $cases points.txt]} message]
+        lappend results [string match "*has $lines segments where*has 5 resistors*" $message]
+    }
+    set results
+} -result {1 1 1 1 1 1 1 1}
+
+test em-cut-full {and the whole of it passes} -body {
+    set folder [folder_with em_VCC.rpt [cut_report em_VCC.rpt 5]]
+    lassign [ufrez::density::check $folder [file join $cases points.txt]] overall
+    format %.4f [lindex $overall 0]
+} -result 0.7937
+
+test em-extra-segment {a segment that the grid netlist lacks fails} -body {
+    set folder [folder_with em_VEE.rpt "[case_text em_VEE.rpt]Metal4,10.0000,10.0000,Metal4,10.0000,15.0000,1.0e-03\n"]
+    ufrez::density::check $folder [file join $cases points.txt]
+} -returnCodes error -match glob -result {*segment Metal4 (10.0000, 10.0000) to Metal4 (10.0000, 15.0000) is no resistor of*}
+
+test em-twice {a segment given twice fails, though the count of lines is right} -body {
+    set lines [split [string trimright [case_text em_VEE.rpt] \n] \n]
+    set folder [folder_with em_VEE.rpt [join [list [lindex $lines 0] [lindex $lines 1] [lindex $lines 1]] \n]\n]
+    ufrez::density::check $folder [file join $cases points.txt]
+} -returnCodes error -match glob -result {*is no resistor of*}
+
+test spice-missing {a missing grid netlist fails} -body {
+    set folder [folder_with "" ""]
+    file delete [file join $folder grid_VEE.spice]
+    ufrez::density::check $folder [file join $cases points.txt]
+} -returnCodes error -match glob -result {density: no file *grid_VEE.spice}
+
+test spice-cut {a grid netlist without its .END fails} -body {
+    set text [string map {".END" ""} [case_text grid_VEE.spice]]
+    ufrez::density::read_grid_spice [write_case cut.spice $text] VEE 1000
+} -returnCodes error -match glob -result {*no .END*}
+
+test spice-other-net {the netlist of the other net fails} -body {
+    ufrez::density::read_grid_spice [file join $cases grid_VCC.spice] VEE 1000
+} -returnCodes error -match glob -result {*not a grid netlist of VEE*}
+
+test spice-garbled-node {an unreadable node fails} -body {
+    set text [string map {Node_Metal1_10000_0 Node_TopMetal1_10000_0} [case_text grid_VEE.spice]]
+    ufrez::density::read_grid_spice [write_case node.spice $text] VEE 1000
+} -returnCodes error -match glob -result {*unreadable node 'Node_TopMetal1_10000_0'}
+
+test spice-garbled-line {an unreadable line fails} -body {
+    set text [string map {"R1 Node" "X1 Node"} [case_text grid_VEE.spice]]
+    ufrez::density::read_grid_spice [write_case line.spice $text] VEE 1000
+} -returnCodes error -match glob -result {*line 6: unreadable*}
+
+test spice-terminals-left-out {resistors to a terminal node are no grid resistors} -body {
+    llength [ufrez::density::read_grid_spice [file join $cases grid_VCC.spice] VCC 1000]
+} -result 5
+
 # missing and garbled inputs
 test em-missing {a missing report fails} -body {
     ufrez::density::read_em [file join $scratch nokit.rpt]
@@ -224,6 +352,12 @@ test command-missing-report {the command fails and prints no ratio without a rep
     list $status [string match "*ratio_max*" $output] [string match "*em_VEE.rpt*" $output]
 } -result {1 0 1}
 
+test report-rating {the report says to which temperature the limits hold} -body {
+    exec tclsh [file join $root tcl ufrez density.tcl] [folder_with "" ""] [file join $cases points.txt]
+} -match glob -result "rating: The kit's current-density limits are rated for 11 years at 105 C\
+    (SG13G2 Process Specification, section 2.15 and Attachment A.v). Our corners reach 125 C (ss),\
+    and the kit gives no figure above 105 C, so this check holds the grid to the 105 C figures.\n*"
+
 test gate-past-limit {with -gate the command fails when a rail is just past its limit} -body {
     set more [write_case gate_more.txt "width cml_latch 27.36\npoint cml_latch VCC 10 10 0.1\npoint cml_latch VEE 0.7 4.7 2.523\n"]
     set status [catch {exec tclsh [file join $root tcl ufrez density.tcl] -gate [folder_with "" ""] $more 2>@1} output]
@@ -242,11 +376,18 @@ test gate-under-limit {and passes just under it} -body {
 # its stack: via1, via2 and via3 arrays of 15 cuts, 8 um of Metal4 1.6 um
 # wide (0.103 ohm/sq) and a via4 array of 24 cuts, at 20 ohm a cut (the
 # kit's technology LEF).
+proc psm_folder {} {
+    set folder [file join $::scratch psm]
+    if {![file exists [file join $folder ufrez_block.def]]} {
+        file mkdir $folder
+        cd $::root
+        exec env OUT=$folder openroad -exit -no_init [file join $::cases psm_rail.tcl] < /dev/null >& [file join $folder log]
+    }
+    return $folder
+}
+
 test psm-rail-hand {analyze_power_grid's rail current toward the nearer stack matches the hand split within 2 %} -body {
-    set folder [file join $scratch psm]
-    file mkdir $folder
-    cd $root
-    exec env OUT=$folder openroad -exit -no_init [file join $cases psm_rail.tcl] < /dev/null >& [file join $folder log]
+    set folder [psm_folder]
     set reported ""
     foreach segment [ufrez::density::read_em [file join $folder em_VEE.rpt]] {
         lassign $segment layer0 x0 y0 layer1 x1 y1 current
@@ -260,6 +401,28 @@ test psm-rail-hand {analyze_power_grid's rail current toward the nearer stack ma
     set hand [expr {2.0 * $right / ($left + $right)}]
     list [format %.3f $hand] [expr {abs($reported - $hand) / $hand < 0.02}]
 } -result {1.083 1}
+
+# The same block's own report, cut after each of its lines, against the
+# netlist of the same grid from write_pg_spice.
+test psm-cut {the tool's VEE report fails cut after any line and passes whole} -body {
+    set folder [psm_folder]
+    set lines [split [string trimright [read [set handle [open [file join $folder em_VEE.rpt]]]] \n] \n]
+    close $handle
+    set cut [file join $scratch psm_cut]
+    file mkdir $cut
+    foreach file {em_VCC.rpt grid_VCC.spice grid_VEE.spice ufrez_block.def} {
+        file copy -force [file join $folder $file] $cut
+    }
+    set results {}
+    for {set kept 2} {$kept <= [llength $lines]} {incr kept} {
+        set handle [open [file join $cut em_VEE.rpt] w]
+        puts $handle [join [lrange $lines 0 $kept-1] \n]
+        close $handle
+        lappend results [catch {ufrez::density::check $cut [file join $::cases psm_points.txt]} message]
+    }
+    list [llength $results] [lsort -unique [lrange $results 0 end-1]] [lindex $results end] \
+        [format %.4f [lindex $message 0 0]]
+} -result {24 1 0 0.6011}
 
 file delete -force $scratch
 cleanupTests

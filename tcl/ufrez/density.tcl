@@ -1,13 +1,16 @@
 # Current density of the routed block's power grid against the kit's limits
-# (SG13G2 Process Specification, table of maximum current densities).
+# (SG13G2 Process Specification, section 2.15).
 #
 #   tclsh tcl/ufrez/density.tcl ?-gate? BLOCK_FOLDER POINT_CURRENTS
 #
 # Stripes and vias are judged on the currents of analyze_power_grid
-# (em_VCC.rpt, em_VEE.rpt). The analysis hangs each cell's whole current on
-# one node of its supply pin, so it can't tell where along a Metal1 rail a
-# cell's current enters. The rails are therefore judged on the cells'
-# stated point currents, each shared between the two via stacks around it.
+# (em_VCC.rpt, em_VEE.rpt). Each report must hold exactly the resistors of
+# the grid netlist that write_pg_spice gives for its net (grid_VCC.spice,
+# grid_VEE.spice), so a report cut short fails. The analysis hangs each
+# cell's whole current on one node of its supply pin, so it can't tell
+# where along a Metal1 rail a cell's current enters. The rails are
+# therefore judged on the cells' stated point currents, each shared between
+# the two via stacks around it.
 
 if {[catch {package require ufrez::spice 1.0}]} {
     lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
@@ -23,6 +26,16 @@ namespace eval ufrez::density {
     variable metals {Metal1 Metal2 Metal3 Metal4 Metal5}
     variable row_height 30.24
     variable tolerance 0.001
+
+    # cells that draw no current of their own
+    variable fillers {cml_fill_1 cml_fill_2 cml_fill_4 cml_fill_8}
+
+    # The kit rates its limits at 105 C only, while ss runs at 125 C, so
+    # every report says which figures it holds to.
+    variable rating "The kit's current-density limits are rated for 11 years at\
+        105 C (SG13G2 Process Specification, section 2.15 and Attachment A.v).\
+        Our corners reach 125 C (ss), and the kit gives no figure above 105 C,\
+        so this check holds the grid to the 105 C figures."
 }
 
 proc ufrez::density::read_text {file} {
@@ -76,15 +89,24 @@ proc ufrez::density::read_em {file} {
     return $segments
 }
 
-# The DEF's grid and cells, in um:
+# The DEF's grid, rows and cells, in um:
 #   wires      {net layer width x1 y1 x2 y2}
 #   vias       {net lower x y cuts cut_width}, lower the metal under the cut
+#   rows       {name y}
 #   components {name master x y orientation}
 proc ufrez::density::read_def {file nets} {
     variable metals
     set text [read_text $file]
     if {![regexp {UNITS DISTANCE MICRONS (\d+) ;} $text -> units]} {
         error "density: $file: no UNITS DISTANCE MICRONS"
+    }
+
+    set placement_rows {}
+    foreach {-> name y} [regexp -all -inline -line {^ROW (\S+) \S+ -?\d+ (-?\d+) } $text] {
+        lappend placement_rows [list $name [expr {$y / double($units)}]]
+    }
+    if {[llength $placement_rows] == 0} {
+        error "density: $file: no ROW"
     }
 
     # generated via arrays
@@ -153,16 +175,28 @@ proc ufrez::density::read_def {file nets} {
         }
     }
 
-    if {![regexp {\nCOMPONENTS \d+ ;(.*?)\nEND COMPONENTS} $text -> section]} {
+    if {![regexp {\nCOMPONENTS (\d+) ;(.*?)\nEND COMPONENTS} $text -> count section]} {
         error "density: $file: no COMPONENTS section"
     }
     set components {}
-    foreach {-> name master x y orientation} [regexp -all -inline -- \
-            {-\s+(\S+)\s+(\S+)\s+\+\s+(?:PLACED|FIXED|FIRM)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+(\S+)} $section] {
+    foreach statement [split $section ";"] {
+        if {[string trim $statement] eq ""} {
+            continue
+        }
+        if {![regexp {^\s*-\s+(\S+)\s+(\S+)} $statement -> name master]} {
+            error "density: $file: unreadable component '[string trim $statement]'"
+        }
+        if {![regexp {\+\s+(?:PLACED|FIXED|FIRM)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+(\S+)} $statement \
+                  -> x y orientation]} {
+            error "density: $file: component $name is not placed"
+        }
         lappend components [list $name $master [expr {$x / double($units)}] [expr {$y / double($units)}] \
             [string map {FN MY FS MX N R0 S R180} $orientation]]
     }
-    return [dict create wires $wires vias $vias components $components]
+    if {[llength $components] != $count} {
+        error "density: $file: COMPONENTS $count, but [llength $components] read"
+    }
+    return [dict create units $units wires $wires vias $vias rows $placement_rows components $components]
 }
 
 # Point currents: "width CELL UM" and "point CELL NET X1 X2 MA" lines, x in
@@ -212,6 +246,101 @@ proc ufrez::density::read_points {file} {
         error "density: $file: no point currents"
     }
     return [dict create widths $widths points $points]
+}
+
+# The grid netlist of write_pg_spice, as one key a resistor between two
+# grid nodes. Resistors to a cell's terminal node are left out, as the EM
+# report leaves them out.
+proc ufrez::density::read_grid_spice {file net units} {
+    variable metals
+    set lines [split [string trimright [read_text $file] \n] \n]
+    if {![regexp {^\* Netlist for (\S+)} [lindex $lines 0] -> spice_net] || $spice_net ne $net} {
+        error "density: $file: not a grid netlist of $net (first line '[lindex $lines 0]')"
+    }
+    if {[string trim [lindex $lines end]] ne ".END"} {
+        error "density: $file: no .END, the netlist is cut short"
+    }
+    set resistors {}
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[string trim $line] eq "" || [string index $line 0] in {* . I V}} {
+            continue
+        }
+        if {![regexp {^R\S*\s+(\S+)\s+(\S+)\s+R=(\S+)$} $line -> node0 node1 value]} {
+            error "density: $file: line $number: unreadable '$line'"
+        }
+        number $value "$file: line $number"
+        set ends {}
+        foreach node [list $node0 $node1] {
+            if {![regexp {^(Node|ITermNode)_(\S+)_(-?\d+)_(-?\d+)$} $node -> kind layer x y]
+                || $layer ni $metals} {
+                error "density: $file: line $number: unreadable node '$node'"
+            }
+            lappend ends [list $kind $layer [format %.4f [expr {$x / double($units)}]] \
+                [format %.4f [expr {$y / double($units)}]]]
+        }
+        if {[lindex $ends 0 0] eq "Node" && [lindex $ends 1 0] eq "Node"} {
+            lappend resistors [lsort [list [lrange [lindex $ends 0] 1 end] [lrange [lindex $ends 1] 1 end]]]
+        }
+    }
+    if {[llength $resistors] == 0} {
+        error "density: $file: no grid resistor"
+    }
+    return $resistors
+}
+
+# Every segment of the EM report must be one resistor of the grid netlist,
+# and every resistor one segment.
+proc ufrez::density::match_segments {report segments spice resistors} {
+    set expected [dict create]
+    foreach resistor $resistors {
+        dict incr expected $resistor
+    }
+    foreach segment $segments {
+        lassign $segment layer0 x0 y0 layer1 x1 y1
+        set key [lsort [list [list $layer0 [format %.4f $x0] [format %.4f $y0]] \
+                            [list $layer1 [format %.4f $x1] [format %.4f $y1]]]]
+        if {![dict exists $expected $key] || [dict get $expected $key] == 0} {
+            error "density: $report: segment $layer0 ($x0, $y0) to $layer1 ($x1, $y1) is no resistor of $spice"
+        }
+        dict incr expected $key -1
+    }
+    dict for {key left} $expected {
+        if {$left > 0} {
+            lassign $key one two
+            error "density: $report has [llength $segments] segments where $spice has\
+                [llength $resistors] resistors, none for [lindex $one 0] ([lindex $one 1], [lindex $one 2])\
+                to [lindex $two 0] ([lindex $two 1], [lindex $two 2])"
+        }
+    }
+}
+
+# Every cell of the point currents must be placed, and every placed cell
+# but the fillers must have point currents.
+proc ufrez::density::match_cells {grid points file} {
+    variable fillers
+    set placed [dict create]
+    foreach component [dict get $grid components] {
+        lassign $component name master
+        if {![dict exists $placed $master]} {
+            dict set placed $master $name
+        }
+    }
+    set named [dict keys [dict get $points widths]]
+    foreach point [dict get $points points] {
+        lappend named [lindex $point 0]
+    }
+    foreach cell [lsort -unique $named] {
+        if {![dict exists $placed $cell]} {
+            error "density: $file: $cell is no cell of the block"
+        }
+    }
+    dict for {master name} $placed {
+        if {$master ni $fillers && [lsearch -index 0 [dict get $points points] $master] < 0} {
+            error "density: $file: no point current for $master, placed as $name"
+        }
+    }
 }
 
 # the grid wire that carries a segment, or ""
@@ -300,7 +429,8 @@ proc ufrez::density::share {a b current left right} {
 
 # The Metal1 rails, as {ratio where}: every point current is split between
 # the stack intervals on either side, and the largest current along a rail
-# between two stacks is at one of its ends.
+# between two stacks is at one of its ends. The text names the rail's rows,
+# the piece between the stacks and the cells that feed it, largest first.
 proc ufrez::density::rail_ratios {net grid points} {
     variable wire_limit
     variable row_height
@@ -316,12 +446,23 @@ proc ufrez::density::rail_ratios {net grid points} {
         }
         set y $y1
 
+        set rail_rows {}
+        foreach row [dict get $grid rows] {
+            lassign $row row_name row_y
+            if {abs($row_y - $y) < $tolerance || abs($row_y + $row_height - $y) < $tolerance} {
+                lappend rail_rows $row_name
+            }
+        }
+        if {[llength $rail_rows] == 0} {
+            error "density: $net rail at y = $y lies on the edge of no row"
+        }
+
         # stacks on this rail, as cut intervals
         set stacks {}
         foreach via [dict get $grid vias] {
             lassign $via via_net lower vx vy cuts cut_width
             if {$via_net eq $net && $lower eq "Metal1" && abs($vy - $y) < $width / 2.0} {
-                lappend stacks [list [expr {$vx - $cut_width / 2.0}] [expr {$vx + $cut_width / 2.0}]]
+                lappend stacks [list [expr {$vx - $cut_width / 2.0}] [expr {$vx + $cut_width / 2.0}] $vx]
             }
         }
         set stacks [lsort -real -index 0 $stacks]
@@ -352,20 +493,24 @@ proc ufrez::density::rail_ratios {net grid points} {
         }
 
         # the rail between two stacks, and beyond the outer ones
-        set bounds [list [list -1e9 [lindex $stacks 0 0]]]
+        set rail_left [expr {min($x1, $x2)}]
+        set rail_right [expr {max($x1, $x2)}]
+        set bounds [list [list -1e9 [lindex $stacks 0 0] {} [lindex $stacks 0 2]]]
         for {set i 0} {$i < [llength $stacks] - 1} {incr i} {
-            lappend bounds [list [lindex $stacks $i 1] [lindex $stacks $i+1 0]]
+            lappend bounds [list [lindex $stacks $i 1] [lindex $stacks $i+1 0] [lindex $stacks $i 2] [lindex $stacks $i+1 2]]
         }
-        lappend bounds [list [lindex $stacks end 1] 1e9]
+        lappend bounds [list [lindex $stacks end 1] 1e9 [lindex $stacks end 2] {}]
         foreach bound $bounds {
-            lassign $bound left right
+            lassign $bound left right left_stack right_stack
             if {$right <= $left} {
                 continue
             }
             set to_left 0.0
             set to_right 0.0
+            set left_cells [dict create]
+            set right_cells [dict create]
             foreach span $spans {
-                lassign $span a b current
+                lassign $span a b current name
                 set length [expr {$b - $a}]
                 set lo [expr {max($a, $left)}]
                 set hi [expr {min($b, $right)}]
@@ -380,22 +525,34 @@ proc ufrez::density::rail_ratios {net grid points} {
                     set part [expr {$current * ($hi - $lo) / $length}]
                 }
                 if {$left < -1e8} {
-                    set to_right [expr {$to_right + $part}]
+                    lassign [list 0.0 $part] left_part right_part
                 } elseif {$right > 1e8} {
-                    set to_left [expr {$to_left + $part}]
+                    lassign [list $part 0.0] left_part right_part
                 } else {
                     lassign [share $lo $hi $part $left $right] left_part right_part
-                    set to_left [expr {$to_left + $left_part}]
-                    set to_right [expr {$to_right + $right_part}]
+                }
+                set to_left [expr {$to_left + $left_part}]
+                set to_right [expr {$to_right + $right_part}]
+                foreach cells {left_cells right_cells} cell_part [list $left_part $right_part] {
+                    if {$cell_part > 0} {
+                        dict set $cells $name [expr {[dict exists [set $cells] $name]
+                            ? [dict get [set $cells] $name] + $cell_part : $cell_part}]
+                    }
                 }
             }
-            foreach {current x} [list $to_left $left $to_right $right] {
+            set from [expr {max($left, $rail_left)}]
+            set to [expr {min($right, $rail_right)}]
+            foreach {current x cells} [list $to_left $left_stack $left_cells $to_right $right_stack $right_cells] {
                 if {$current <= 0} {
                     continue
                 }
+                set feeders {}
+                foreach {name part} [lsort -stride 2 -index 1 -real -decreasing $cells] {
+                    lappend feeders [format "%s %.3f mA" $name $part]
+                }
                 lappend ratios [list [expr {$current / ($limit * $width)}] [format \
-                    "%s Metal1 rail %.2f um wide at y = %.2f, beside the stack at x = %.2f: %.3f mA" \
-                    $net $width $y $x $current]]
+                    "%s Metal1 rail of %s, %.2f um wide at y = %.2f, x = %.2f to %.2f, beside the stack at x = %.2f: %.3f mA, from %s" \
+                    $net [join $rail_rows " and "] $width $y $from $to $x $current [join $feeders ", "]]]
             }
         }
     }
@@ -422,10 +579,14 @@ proc ufrez::density::worst {ratios} {
 proc ufrez::density::check {folder points_file} {
     set points [read_points $points_file]
     set grid [read_def [file join $folder ufrez_block.def] {VCC VEE}]
+    match_cells $grid $points $points_file
     set figures [dict create]
     set all {}
     foreach net {VCC VEE} {
-        set segments [read_em [file join $folder em_$net.rpt]]
+        set report [file join $folder em_$net.rpt]
+        set spice [file join $folder grid_$net.spice]
+        set segments [read_em $report]
+        match_segments $report $segments $spice [read_grid_spice $spice $net [dict get $grid units]]
         set grid_worst [worst [grid_ratios $net $segments $grid]]
         set rail_worst [worst [rail_ratios $net $grid $points]]
         dict set figures [string tolower $net] [list $grid_worst $rail_worst]
@@ -449,6 +610,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         exit 1
     }
     lassign $result overall figures
+    puts "rating: $ufrez::density::rating"
     dict for {net pair} $figures {
         lassign $pair grid rail
         puts [format "%s_grid_ratio = %.4f" $net [lindex $grid 0]]

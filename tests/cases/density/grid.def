@@ -4,6 +4,7 @@ BUSBITCHARS "[]" ;
 DESIGN nokit_block ;
 UNITS DISTANCE MICRONS 1000 ;
 DIEAREA ( 0 0 ) ( 40000 40000 ) ;
+ROW row0 ufrez_cml 0 0 N DO 83 BY 1 STEP 480 0 ;
 VIAS 2 ;
     - via1_2_2400_2520_5_5_480_480 + VIARULE via1Array + CUTSIZE 190 190  + LAYERS Metal1 Via1 Metal2  + CUTSPACING 290 290  + ENCLOSURE 50 205 5 50  + ROWCOL 5 5  ;
     - via4_5_2400_6000_12_5_480_480 + VIARULE via4Array + CUTSIZE 190 190  + LAYERS Metal4 Via4 Metal5  + CUTSPACING 290 290  + ENCLOSURE 145 50 50 265  + ROWCOL 12 5  ;

@@ -38,6 +38,9 @@ pdngen
 set_pdnsim_inst_power -inst x1 -power 6.6e-3
 set_pdnsim_net_voltage -net VCC -voltage 3.3
 set_pdnsim_net_voltage -net VEE -voltage 0
-analyze_power_grid -net VEE -enable_em -source_type FULL \
-    -em_outfile $::env(OUT)/em_VEE.rpt -voltage_file $::env(OUT)/voltage_VEE.rpt
+foreach net {VEE VCC} {
+    analyze_power_grid -net $net -enable_em -source_type FULL \
+        -em_outfile $::env(OUT)/em_$net.rpt -voltage_file $::env(OUT)/voltage_$net.rpt
+    write_pg_spice -net $net -source_type FULL $::env(OUT)/grid_$net.spice
+}
 write_def $::env(OUT)/ufrez_block.def

@@ -33,7 +33,9 @@ The rails are Metal1 along the row edges, 2.52 um wide where two rows meet and a
 
 The grid is analysed by OpenROAD's `analyze_power_grid` with every Metal5 node as a source (`block/power.tcl`), which stands for the chip's grid above the block. The drops it reports are those of the vias, the Metal4 stripes and the rails. Each cell draws its supply current at tt, the corner with the largest: 1.848 mA for cml_latch (the leakage power of `lib/ufrez_tt.lib`), 2.91 mA for cml_bias (its datasheet) and none for cml_load_term, whose line current belongs to the driver. The rail check below still takes each termination resistor at its 6 mA rating.
 
-`tcl/ufrez/density.tcl` holds every part of the grid to the kit's limits (SG13G2 Process Specification, table of maximum current densities): 1 mA/um on Metal1, 2 mA/um on Metal4 and Metal5, and 0.4 mA a via cut. The stripes and via arrays are judged on the currents that the analysis reports. The analysis hangs a cell's whole current on the nodes of its pin shapes, not where the current enters the rail, so the Metal1 rails are judged on the cells' stated point currents (`block/point_currents.txt`, from the datasheets) instead. Each point current is shared between the via stacks on either side by distance, and each of cml_latch's loads is taken at the whole tail. VB carries at most 16 base currents, about 0.13 mA at ss, on 0.42 um of Metal3, a sixth of its limit by hand; no code checks it. `tests/density.test` compares one current of the analysis with a hand calculation of a rail between two stacks (1.083 mA).
+`tcl/ufrez/density.tcl` holds every part of the grid to the kit's limits (SG13G2 Process Specification, section 2.15): 1 mA/um on Metal1, 2 mA/um on Metal4 and Metal5, and 0.4 mA a via cut. The stripes and via arrays are judged on the currents that the analysis reports. `block/power.tcl` also writes each net's grid as a SPICE netlist (`write_pg_spice`), and the report must hold exactly the resistors of that netlist, so a report that was cut short fails. The analysis hangs a cell's whole current on the nodes of its pin shapes, not where the current enters the rail, so the Metal1 rails are judged on the cells' stated point currents (`block/point_currents.txt`, from the datasheets) instead. Every cell named there must be placed in the block, and every placed cell but the fillers must have point currents there. Each point current is shared between the via stacks on either side by distance, and each of cml_latch's loads is taken at the whole tail. For the worst piece of rail the report gives its rows, its x span and the cells that feed it, each with its share. VB carries at most 16 base currents, about 0.13 mA at ss, on 0.42 um of Metal3, a sixth of its limit by hand; no code checks it. `tests/density.test` compares one current of the analysis with a hand calculation of a rail between two stacks (1.083 mA).
+
+The kit rates these limits for 11 years at 105 C (SG13G2 Process Specification, section 2.15 and Attachment A.v) and gives no figure above 105 C. Our corners reach 125 C (ss), and the check still holds the grid to the 105 C figures, as the first line of every density report says.
 
 ## Results
 
@@ -47,7 +49,7 @@ From `make test` on the sources of commit b0432a5 (8 cores):
 | signoff `routed` | DRC clean, LVS 748 devices match; the items of amux2, rzgen, rzsum and rzmux2 stay open until they are drawn |
 | `make block` | 18 s: placement, routing, GDS merge and power-grid analysis |
 | IR drop at tt | 5.1 mV on VCC and 5.3 mV on VEE, worst case |
-| current density | worst ratio 0.795, on row 1's VEE rail beside the stack next to bias1's tail resistor (2.003 mA on 2.52 um); 0.788 on the shared VCC rail beside term_ck's A_N resistor; stripes and vias at most 0.185 (1.85 mA in a via array of 25 cuts) |
+| current density, held to the 105 C figures (`make density` at commit "Density check: every cell matched, cut reports caught, feeders and the 105 C rating in the report") | Worst ratio 0.795, on row 1's VEE rail left of the stack at x = 617.92 um, where 2.003 mA on 2.52 um come from ff23_slave's tail resistor (1.790 mA) and bias1's RSET and RCOMMON point (0.212 mA). Next is 0.788 on the shared VCC rail left of the stack at x = 55.28 um, over term_ck's A_N resistor, with 1.986 mA all from term_ck. Stripes and vias reach at most 0.185 (1.85 mA in a via array of 25 cuts). |
 | VEE against the row's cml_bias | at most 1.77 mV higher at a tail (row 0) and 1.49 mV (row 1) |
 | tail-current spread (`biasrow`) | 0.83 % at tt and 2.18 % at ss, against 3 % (2.11 % at ss with every tail's VEE at its bias cell's) |
 
