@@ -134,7 +134,7 @@ This review read the plan as changed after S1 to S5. R11 was shown with a short 
      - Tail current follows VB minus the local VEE, 0.25 % a millivolt, and one via stack at its current limit can drop 14.4 mV, so a tail runs 3.6 % low while a bench with ideal supplies reads 0 %.
      - medium
      - The bias-spread bench adds each tail's VEE drop relative to its row's cml_bias, from OpenROAD's power-grid analysis of the routed block.
-     - The ``biasrow`` bench (``tcl/ufrez/biasrow.tcl``) on the RC extractions of cml_bias and cml_latch, a row of 32 tails for each row of the routed block, with each tail's VEE from ``analyze_power_grid`` on the block (``build/block/vee_drops.txt``). In ``make test`` on the sources of commit b0432a5 the row ``bias_spread`` gives 0.83 % at tt and 2.18 % at ss against 3 %, with each tail's VEE at most 1.77 mV above its cml_bias's. A first grid with one Metal5 strap for each supply gave up to 3 mV there and 2.87 % at ss, so each rail now has a Metal5 strap of its own and each VEE stripe 25 cuts a level. ``tests/biasrow.test`` holds the VB drop to a hand calculation from the rail's resistance and the base currents.
+     - The ``biasrow`` bench (``tcl/ufrez/biasrow.tcl``) on the RC extractions of cml_bias and cml_latch, a row of 32 tails for each row of the routed block, with each tail's VEE from ``analyze_power_grid`` on the block (``build/block/vee_drops.txt``). In ``signoff run`` at commit "Rail metal at each corner's temperature: the Process Specification's TC1 in the rails and bias-spread benches", with the rail's Metal3 at each corner's temperature (TC1 from the SG13G2 Process Specification, section 2.13), the row ``bias_spread`` gives 0.83 % at tt and 2.18 % at ss against 3 %, with each tail's VEE at most 1.77 mV above its cml_bias's. A first grid with one Metal5 strap for each supply gave up to 3 mV there and 2.87 % at ss, so each rail now has a Metal5 strap of its own and each VEE stripe 25 cuts a level. ``tests/biasrow.test`` holds the VB drop to a hand calculation from the rail's resistance and the base currents.
    * - R14
      - rzsum's input pairs with 58 ohm a side are linear only to about 0.17 V against rzgen's 0.6 V differential output, so x = 1/3 delivers a ratio of about 0.6 and x = 1 about 0.36, and nothing checked it.
      - medium

@@ -69,6 +69,33 @@ test hand-catches-double {a figure twice the hand calculation is caught} -body {
     near [expr {2 * 0.103 * 3.84 / 0.42}] [expr {0.103 * 3.84 / 0.42}]
 } -result 0
 
+# the script on the built filler at ss, 125 C, against Rs L / W (1 + TC1
+# (T - T0)) with TC1 of Metal3 3500 ppm/K and of Metal1 3400 ppm/K about
+# T0 = 300 K (SG13G2 Process Specification, section 2.13)
+test hand-fill-8-hot {cml_fill_8's rails at 125 C against the hand calculation} -body {
+    set layout [file join $root build gds cml_fill_8.gds]
+    set netlist [file join $root build extracted cml_fill_8.spice]
+    foreach file [list $layout $netlist] {
+        if {![file exists $file]} {
+            error "no $file: run make first"
+        }
+    }
+    set figures [dict create]
+    foreach line [split [exec env SIGNOFF_TEMP=125 tclsh [file join $root tcl ufrez rails.tcl] \
+            $layout $kit_tech $netlist cml_fill_8] \n] {
+        lassign $line name - value
+        dict set figures $name $value
+    }
+    list [near [dict get $figures cml_fill_8_vb_ohm] [expr {0.103 * 3.84 / 0.42 * (1 + 0.0035 * (125 - 26.85))}]] \
+        [near [dict get $figures cml_fill_8_vcc_ohm] [expr {0.135 * 3.84 / 1.26 * (1 + 0.0034 * (125 - 26.85))}]] \
+        [near [dict get $figures cml_fill_8_vee_ohm] [expr {0.135 * 3.84 / 1.26 * (1 + 0.0034 * (125 - 26.85))}]] \
+        [format %.4f [dict get $figures cml_fill_8_vb_ohm]]
+} -result {1 1 1 1.2652}
+
+test hand-catches-cold {the figure at 25 C is caught against the hand value at 125 C} -body {
+    near [expr {0.103 * 3.84 / 0.42}] [expr {0.103 * 3.84 / 0.42 * (1 + 0.0035 * (125 - 26.85))}]
+} -result 0
+
 # geometry
 test across-rail {a straight rail is Rs L / W} -body {
     format %.6f [vee_ohm [rail_cell straight 2 {{0 0 2 1}}] 2]
@@ -160,6 +187,61 @@ test sheet-no-file {a missing technology LEF fails} -body {
     fails {ufrez::rails::sheet_resistance [file join $cases nokit.lef]} "*cannot read technology LEF*"
 } -result failed
 
+# sheet resistance at temperature
+test sheet-hot {each metal takes its own TC1 about 300 K} -body {
+    set outcomes {}
+    foreach temp {125 25 26.85 -40} {
+        set sheets [ufrez::rails::at_temperature [ufrez::rails::sheet_resistance $kit_tech] $temp]
+        foreach layer {Metal1 Metal3 TopMetal1 TopMetal2} {
+            lappend outcomes [format %.6f [dict get $sheets $layer]]
+        }
+    }
+    set outcomes
+} -result [concat {*}[lmap temp {125 25 26.85 -40} {
+    set rise [expr {$temp - 26.85}]
+    list [format %.6f [expr {0.135 * (1 + 3400e-6 * $rise)}]] [format %.6f [expr {0.103 * (1 + 3500e-6 * $rise)}]] \
+        [format %.6f [expr {0.021 * (1 + 3700e-6 * $rise)}]] [format %.6f [expr {0.0145 * (1 + 3800e-6 * $rise)}]]
+}]]
+
+test sheet-hot-limits {-40 and 125 C are taken, a temperature just past either fails} -body {
+    set sheets {Metal1 0.135 Metal3 0.103}
+    list [llength [ufrez::rails::at_temperature $sheets -40]] [llength [ufrez::rails::at_temperature $sheets 125]] \
+        [fails {ufrez::rails::at_temperature $sheets -40.01} "*temperature -40.01 C lies outside -40.0 to 125.0 C*"] \
+        [fails {ufrez::rails::at_temperature $sheets 125.01} "*temperature 125.01 C lies outside -40.0 to 125.0 C*"]
+} -result {4 4 failed failed}
+
+test sheet-hot-garbled {a garbled temperature or a layer without a TC1 fails} -body {
+    set sheets {Metal1 0.135 Metal3 0.103}
+    list [fails {ufrez::rails::at_temperature $sheets hot} "*temperature 'hot' is not a number"] \
+        [fails {ufrez::rails::at_temperature $sheets {}} "*temperature '' is not a number"] \
+        [fails {ufrez::rails::at_temperature $sheets nan} "*temperature 'nan' is not a number"] \
+        [fails {ufrez::rails::at_temperature {GatPoly 7.0 Metal3 0.103} 25} "*no temperature coefficient for GatPoly"]
+} -result {failed failed failed failed}
+
+test corner-temperature {the corner's temperature comes from SIGNOFF_TEMP, and a missing or garbled one fails} -body {
+    set saved [array get ::env SIGNOFF_TEMP]
+    set outcomes {}
+    try {
+        unset -nocomplain ::env(SIGNOFF_TEMP)
+        lappend outcomes [fails {ufrez::rails::corner_temperature} "SIGNOFF_TEMP is not set"]
+        foreach {value pattern} {
+            {} {SIGNOFF_TEMP is not set}
+            hot {SIGNOFF_TEMP 'hot' is not a number}
+            125C {SIGNOFF_TEMP '125C' is not a number}
+            1e999 {SIGNOFF_TEMP '1e999' is not a number}
+        } {
+            set ::env(SIGNOFF_TEMP) $value
+            lappend outcomes [fails {ufrez::rails::corner_temperature} $pattern]
+        }
+        set ::env(SIGNOFF_TEMP) 125
+        lappend outcomes [ufrez::rails::corner_temperature]
+    } finally {
+        unset -nocomplain ::env(SIGNOFF_TEMP)
+        array set ::env $saved
+    }
+    set outcomes
+} -result {failed failed failed failed failed 125}
+
 # capacitance from the extracted netlist
 test capacitance-pieces {pieces count as their net, and a net's own pieces do not load it} -body {
     set farads [ufrez::rails::capacitance [file join $cases fill.spice] nokit_rail {VB VCC}]
@@ -227,12 +309,34 @@ test main-figures {the script prints each rail's figures} -body {
     ufrez::gds::write_cell $layout nokit_rail \
         {{189 4 0 0 0.96 30.24} {8 0 0 0 0.96 1.26} {8 0 0 28.98 0.96 30.24} {30 0 0 2.31 0.96 2.73}} \
         {{8 25 0.48 0.63 VEE} {8 25 0.48 29.61 VCC} {30 25 0.48 2.52 VB}}
-    exec tclsh [file join $root tcl ufrez rails.tcl] $layout $tech [file join $cases fill.spice] nokit_rail
+    exec env SIGNOFF_TEMP=26.85 tclsh [file join $root tcl ufrez rails.tcl] $layout $tech [file join $cases fill.spice] nokit_rail
 } -result [join [list \
     "nokit_rail_vb_ohm = [format %.6g [expr {0.103 * 0.96 / 0.42}]]" \
     "nokit_rail_vcc_ohm = [format %.6g [expr {0.135 * 0.96 / 1.26}]]" \
     "nokit_rail_vee_ohm = [format %.6g [expr {0.135 * 0.96 / 1.26}]]" \
     "nokit_rail_vb_ff = 0.34" "nokit_rail_vcc_ff = 0.34"] \n]
+
+test main-hot {at 125 C each rail takes its own metal's TC1, and the capacitance stays} -body {
+    exec env SIGNOFF_TEMP=125 tclsh [file join $root tcl ufrez rails.tcl] $layout $tech [file join $cases fill.spice] nokit_rail
+} -result [join [list \
+    "nokit_rail_vb_ohm = [format %.6g [expr {0.103 * 0.96 / 0.42 * (1 + 0.0035 * 98.15)}]]" \
+    "nokit_rail_vcc_ohm = [format %.6g [expr {0.135 * 0.96 / 1.26 * (1 + 0.0034 * 98.15)}]]" \
+    "nokit_rail_vee_ohm = [format %.6g [expr {0.135 * 0.96 / 1.26 * (1 + 0.0034 * 98.15)}]]" \
+    "nokit_rail_vb_ff = 0.34" "nokit_rail_vcc_ff = 0.34"] \n]
+
+test main-temperature {a missing, garbled or out-of-range corner temperature exits non-zero} -body {
+    set outcomes {}
+    foreach {setting pattern} {
+        {-u SIGNOFF_TEMP} {*rails: SIGNOFF_TEMP is not set*}
+        {SIGNOFF_TEMP=hot} {*rails: SIGNOFF_TEMP 'hot' is not a number*}
+        {SIGNOFF_TEMP=-40.01} {*rails: temperature -40.01 C lies outside*}
+    } {
+        set status [catch {exec env {*}$setting tclsh [file join $root tcl ufrez rails.tcl] $layout $tech \
+            [file join $cases fill.spice] nokit_rail 2>@1} output]
+        lappend outcomes [expr {$status && [string match $pattern $output] ? "failed" : "passed: $output"}]
+    }
+    set outcomes
+} -result {failed failed failed}
 
 test main-usage {too few arguments fail with the usage} -body {
     set status [catch {exec tclsh [file join $root tcl ufrez rails.tcl] $tech 2>@1} output]
@@ -240,7 +344,7 @@ test main-usage {too few arguments fail with the usage} -body {
 } -result {1 1}
 
 test main-missing-layout {a missing layout exits non-zero} -body {
-    set status [catch {exec tclsh [file join $root tcl ufrez rails.tcl] [file join $scratch nokit.gds] \
+    set status [catch {exec env SIGNOFF_TEMP=25 tclsh [file join $root tcl ufrez rails.tcl] [file join $scratch nokit.gds] \
         $tech [file join $cases fill.spice] nokit_rail 2>@1} output]
     list $status [string match "*rails: gds: no layout file*" $output]
 } -result {1 1}

@@ -9,14 +9,20 @@ package require ufrez::rails 1.0
 
 namespace eval ufrez::biasrow {
     namespace export read_drops check_cells rail deck read_output spread worst_row \
-        row_result measure report rail_sheet parse_arguments main
+        row_result site_ohm check_site measure report rail_sheet parse_arguments main
 
     variable tails_per_row 32
 
     # VB rail of the template: Metal3 on track 6, the same in every row cell
     # and filler
+    variable rail_layer Metal3
     variable rail_width_um 0.42
     variable site_um 0.48
+
+    # One site of rail in each run must read within site_tolerance of its
+    # resistance at the corner's temperature, so a deck that ran at another
+    # temperature fails.
+    variable site_tolerance 1e-3
 
     variable cell_ports {
         cml_bias {VB VCC VEE}
@@ -178,11 +184,11 @@ proc ufrez::biasrow::devices {body} {
     return [lsort $devices]
 }
 
-# Rail pieces between neighbouring taps, as node, node and ohms at the
-# kit's nominal temperature. The bias tap is node vb_bias and tail k (from
-# 1, in file order) is vb_k. Extraction keeps VB as one port of each cell,
-# so the rail along a cell comes from the sheet resistance and the taps'
-# distance. cml_fill has nothing on VB and adds only its length.
+# Rail pieces between neighbouring taps, as node, node and ohms at 300 K,
+# the reference of the metals' TC1. The bias tap is node vb_bias and tail k
+# (from 1, in file order) is vb_k. Extraction keeps VB as one port of each
+# cell, so the rail along a cell comes from the sheet resistance and the
+# taps' distance. cml_fill has nothing on VB and adds only its length.
 proc ufrez::biasrow::rail {row sheet} {
     variable rail_width_um
     set taps [list [list vb_bias [lindex [dict get $row bias] 1]]]
@@ -210,6 +216,7 @@ proc ufrez::biasrow::deck {title row header netlists sheet mode} {
     variable settle_points
     variable site_um
     variable rail_width_um
+    variable rail_layer
     variable modes
     if {$mode ni $modes} {
         error "unknown mode '$mode', not one of [join $modes {, }]"
@@ -226,17 +233,19 @@ proc ufrez::biasrow::deck {title row header netlists sheet mode} {
     }
     lappend lines "xbias vb_bias vcc 0 cml_bias"
 
-    # VB rail in the kit's parasitic model, for its temperature coefficient
-    lappend lines ""
+    # VB rail with Metal3's TC1 about 300 K, which ngspice takes to the
+    # header's temperature
+    lappend lines "" [format ".model ufrez_vb_rail r tc1=%.6g tnom=%.6g" \
+        [dict get $ufrez::rails::temperature_coefficients $rail_layer] $ufrez::rails::reference_temp]
     set index 0
     foreach piece [rail $row $sheet] {
         lassign $piece from to ohms
-        lappend lines [format "xrail%d %s %s Rparasitic r=%.6g" [incr index] $from $to $ohms]
+        lappend lines [format "rrail%d %s %s ufrez_vb_rail r=%.6g" [incr index] $from $to $ohms]
     }
 
     # one site of rail fed with 1 mA, to read its resistance at temperature
     set site [expr {$sheet * $site_um / $rail_width_um}]
-    lappend lines [format "xsite site 0 Rparasitic r=%.6g" $site] "isite 0 site 1m"
+    lappend lines [format "rsite site 0 ufrez_vb_rail r=%.6g" $site] "isite 0 site 1m"
 
     # tails
     set bias_vee [lindex [dict get $row bias] 2]
@@ -408,10 +417,37 @@ proc ufrez::biasrow::row_result {row run} {
     return $result
 }
 
-# Runs every row with its VEE drops and with ideal VEE, and gives back a
-# dict from row and mode to the row's result
-proc ufrez::biasrow::measure {rows header netlists sheet folder {workers 1}} {
+# one site of VB rail at `temp` C, from the sheet resistance at 300 K
+proc ufrez::biasrow::site_ohm {sheet temp} {
+    variable rail_layer
+    variable site_um
+    variable rail_width_um
+    set hot [ufrez::rails::at_temperature [dict create $rail_layer $sheet] $temp]
+    return [expr {[dict get $hot $rail_layer] * $site_um / $rail_width_um}]
+}
+
+proc ufrez::biasrow::check_site {measured sheet temp} {
+    variable site_tolerance
+    variable rail_layer
+    if {![ufrez::spice::is_number $measured]} {
+        error "the run's rail site reads '$measured', not a number"
+    }
+    set expected [site_ohm $sheet $temp]
+    if {abs($measured / $expected - 1) > $site_tolerance} {
+        error [format "one site of VB rail reads %.6g ohm in the run, not the %.6g ohm of %s at %s C,\
+            so the deck ran at another temperature than the corner's" $measured $expected $rail_layer $temp]
+    }
+}
+
+# Runs every row with its VEE drops and with ideal VEE at the corner's
+# temperature `temp`, and gives back a dict from row and mode to the row's
+# result
+proc ufrez::biasrow::measure {rows header netlists sheet temp folder {workers 1}} {
     variable modes
+
+    # a temperature the metals' TC1 does not cover fails before any run
+    site_ohm $sheet $temp
+
     set decks {}
     set keys {}
     foreach row [lsort -integer [dict keys $rows]] {
@@ -428,8 +464,11 @@ proc ufrez::biasrow::measure {rows header netlists sheet folder {workers 1}} {
     foreach key $keys deck $decks output $outputs {
         lassign $key row mode
         set count [llength [dict get $rows $row tails]]
-        if {[catch {read_output $output $count} run]} {
-            error "$run (log [file rootname $deck].log)"
+        if {[catch {
+            set run [read_output $output $count]
+            check_site [dict get $run bias site_ohm] $sheet $temp
+        } message]} {
+            error "$message (log [file rootname $deck].log)"
         }
         dict set results $row $mode [row_result [dict get $rows $row] $run]
     }
@@ -500,8 +539,8 @@ proc ufrez::biasrow::parse_arguments {arguments} {
 
 # Metal3 sheet resistance from the kit's technology LEF, the figure that
 # cml_fill's rails bench and the block's power-grid analysis take too. It is
-# the high end of the kit's Magic rules (0.088 typical), and we use it at
-# every corner.
+# the high end of the kit's Magic rules (0.088 typical) at 300 K, and the
+# deck takes it to each corner's temperature.
 proc ufrez::biasrow::rail_sheet {lef} {
     set sheets [ufrez::rails::sheet_resistance $lef]
     if {![dict exists $sheets Metal3]} {
@@ -517,9 +556,11 @@ proc ufrez::biasrow::main {arguments} {
             error "$name is not set"
         }
     }
+    set temp [ufrez::rails::corner_temperature]
+    set sheet [rail_sheet $lef]
     set rows [read_drops $drops]
     check_cells $netlists $::env(SIGNOFF_NETLIST)
-    set results [measure $rows $::env(SIGNOFF_HEADER) $netlists [rail_sheet $lef] \
+    set results [measure $rows $::env(SIGNOFF_HEADER) $netlists $sheet $temp \
         [file join $::env(SIGNOFF_DIR) biasrow] $workers]
     puts [report $rows $results]
 }

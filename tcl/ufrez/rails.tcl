@@ -1,6 +1,7 @@
 # Rail bench: resistance of VB and both supply rails from one side of a cell
-# to the other, from its drawn shapes and the kit's sheet resistance, and
-# the capacitance of VB and VCC from its extracted netlist
+# to the other at the corner's temperature, from its drawn shapes and the
+# kit's sheet resistance, and the capacitance of VB and VCC from its
+# extracted netlist
 
 package require Tcl 8.6
 if {[catch {package require ufrez::gds 1.0}]} {
@@ -10,7 +11,8 @@ if {[catch {package require ufrez::gds 1.0}]} {
 package require ufrez::spice 1.0
 
 namespace eval ufrez::rails {
-    namespace export sheet_resistance outline net_boxes across measure capacitance main
+    namespace export sheet_resistance at_temperature corner_temperature outline net_boxes \
+        across measure capacitance main
     namespace path {::tcl::mathop ::tcl::mathfunc}
 
     # GDS layer of each metal; its labels are on texttype 25
@@ -20,6 +22,19 @@ namespace eval ufrez::rails {
 
     # each net on the layer the template draws it on
     variable rails {VB Metal3 VCC Metal1 VEE Metal1}
+
+    # TC1 of each metal's sheet resistance about T0 = 300 K, from the SG13G2
+    # Process Specification, section 2.13 and Attachment A.af. The technology
+    # LEF's RPERSQ, the specification's largest sheet resistance, is taken
+    # at T0. The coefficients were measured from -40 to 125 C (Attachment
+    # A.af), so a temperature outside that range is refused.
+    variable temperature_coefficients {
+        Metal1 3400e-6 Metal2 3500e-6 Metal3 3500e-6 Metal4 3500e-6 Metal5 3500e-6
+        TopMetal1 3700e-6 TopMetal2 3800e-6
+    }
+    variable reference_temp 26.85
+    variable coolest -40.0
+    variable hottest 125.0
 }
 
 # RESISTANCE RPERSQ of every routing layer of a technology LEF, ohm/sq
@@ -42,6 +57,41 @@ proc ufrez::rails::sheet_resistance {file} {
         }
     }
     return $found
+}
+
+# Sheet resistances at `temp` C: R(T) = R(T0) (1 + TC1 (T - T0))
+proc ufrez::rails::at_temperature {sheets temp} {
+    variable temperature_coefficients
+    variable reference_temp
+    variable coolest
+    variable hottest
+    if {![ufrez::spice::is_number $temp]} {
+        error "temperature '$temp' is not a number"
+    }
+    if {$temp < $coolest || $temp > $hottest} {
+        error "temperature $temp C lies outside $coolest to $hottest C, where the metals' TC1 holds"
+    }
+    set result [dict create]
+    dict for {layer sheet} $sheets {
+        if {![dict exists $temperature_coefficients $layer]} {
+            error "no temperature coefficient for $layer"
+        }
+        set tc1 [dict get $temperature_coefficients $layer]
+        dict set result $layer [expr {$sheet * (1 + $tc1 * ($temp - $reference_temp))}]
+    }
+    return $result
+}
+
+# the corner's temperature, as signoff sets it for a command bench
+proc ufrez::rails::corner_temperature {} {
+    if {![info exists ::env(SIGNOFF_TEMP)] || [string trim $::env(SIGNOFF_TEMP)] eq ""} {
+        error "SIGNOFF_TEMP is not set"
+    }
+    set temp [string trim $::env(SIGNOFF_TEMP)]
+    if {![ufrez::spice::is_number $temp]} {
+        error "SIGNOFF_TEMP '$temp' is not a number"
+    }
+    return $temp
 }
 
 # the cell's left and right edges, from its boundary
@@ -257,15 +307,15 @@ proc ufrez::rails::capacitance {file cell nets} {
     return $result
 }
 
-# Prints, for each cell, CELL_vb_ohm, CELL_vcc_ohm, CELL_vee_ohm,
-# CELL_vb_ff and CELL_vcc_ff
+# Prints, for each cell, CELL_vb_ohm, CELL_vcc_ohm and CELL_vee_ohm at the
+# corner's temperature, CELL_vb_ff and CELL_vcc_ff
 proc ufrez::rails::main {arguments} {
     set usage "usage: rails.tcl LAYOUT TECHNOLOGY_LEF NETLIST CELL..."
     if {[llength $arguments] < 4} {
         error $usage
     }
     set cell_names [lassign $arguments layout lef netlist]
-    set sheets [sheet_resistance $lef]
+    set sheets [at_temperature [sheet_resistance $lef] [corner_temperature]]
     set cells [ufrez::gds::read_file $layout]
     set lines {}
     foreach cell $cell_names {

@@ -51,7 +51,7 @@ From `make test` on the sources of commit b0432a5 (8 cores):
 | IR drop at tt | 5.1 mV on VCC and 5.3 mV on VEE, worst case |
 | current density, held to the 105 C figures (`make density` at commit "Density check: every cell matched, cut reports caught, feeders and the 105 C rating in the report") | Worst ratio 0.795, on row 1's VEE rail left of the stack at x = 617.92 um, where 2.003 mA on 2.52 um come from ff23_slave's tail resistor (1.790 mA) and bias1's RSET and RCOMMON point (0.212 mA). Next is 0.788 on the shared VCC rail left of the stack at x = 55.28 um, over term_ck's A_N resistor, with 1.986 mA all from term_ck. Stripes and vias reach at most 0.185 (1.85 mA in a via array of 25 cuts). |
 | VEE against the row's cml_bias | at most 1.77 mV higher at a tail (row 0) and 1.49 mV (row 1) |
-| tail-current spread (`biasrow`) | 0.83 % at tt and 2.18 % at ss, against 3 % (2.11 % at ss with every tail's VEE at its bias cell's) |
+| tail-current spread (`biasrow`) | 0.83 % at tt and 2.18 % at ss, against 3 % (2.11 % at ss with every tail's VEE at its bias cell's), from `signoff run` at commit "Rail metal at each corner's temperature: the Process Specification's TC1 in the rails and bias-spread benches" |
 
-The bias-spread bench (`tcl/ufrez/biasrow.tcl`, described in the cml_bias datasheet) takes each row's tails and cml_bias from `build/block/vee_drops.txt`, which `block/power.tcl` writes from the analysis: the x of every VB tap and the VEE voltage at every cell. Most of the spread at ss is the VB rail itself (11.4 mV to the far tail, at 7.8 uA of base current a tail). In runs of the bench during this change, an earlier grid with one Metal5 strap for each supply ran row 1's VEE current down its stripes into row 0's strap, and its tails sat up to 3 mV above their bias cell, which left the row at 2.87 % at ss. With a strap over each rail and bias1 still at the slot's start, where its turned tap lies 100 um from its far side's first tail, the row gave 2.66 %.
+The bias-spread bench (`tcl/ufrez/biasrow.tcl`, described in the cml_bias datasheet) takes each row's tails and cml_bias from `build/block/vee_drops.txt`, which `block/power.tcl` writes from the analysis: the x of every VB tap and the VEE voltage at every cell. Most of the spread at ss is the VB rail itself (11.4 mV to the far tail, at 7.8 uA of base current a tail), whose Metal3 the bench takes to 125 C with the TC1 of the SG13G2 Process Specification, section 2.13 (0.1582 ohm a site). In runs of the bench during this change, an earlier grid with one Metal5 strap for each supply ran row 1's VEE current down its stripes into row 0's strap, and its tails sat up to 3 mV above their bias cell, which left the row at 2.87 % at ss. With a strap over each rail and bias1 still at the slot's start, where its turned tap lies 100 um from its far side's first tail, the row gave 2.66 %.
 

@@ -109,16 +109,16 @@ The largest Vce in the cell is 1.282 V, on QPTAT, and the least headroom is QBUF
 
 ### Spread along a row
 
-In the block each row holds one cml_bias with 16 cml_latch cells on either side, so VB runs from QBUF's emitter (x = 64.55 um in the cell) along the Metal3 rail to 32 unit tails. The `biasrow` bench (`tcl/ufrez/biasrow.tcl`) simulates each row on the RC extractions of cml_bias and cml_latch, which `make` writes to `build/extracted/rc` with `signoff extract -D extraction=rc`. Extraction keeps VB as one port of each cell, so the bench joins the taps with the rail's own resistance, worked out from the technology LEF's Metal3 sheet resistance (0.103 ohm/sq, as in cml_fill's `rails` bench) over the 0.42 um rail and the kit's temperature coefficient for wiring. That is 0.117 ohm a site at tt (25 C) and 0.158 ohm a site at ss (125 C). Each latch's VEE is set to the drop between it and the row's cml_bias that the block's power-grid analysis reports, and its CK pair comes through npn13G2 followers. Each run powers the row up with a supply ramp and reads it once it has settled, because a plain op of the whole row does not always converge. The power-up needs steps of a few ns, since with 60 ns steps the start-up missed and the bias stayed dead, so the bench bounds the step and fails a row whose tails carry no current.
+In the block each row holds one cml_bias with 16 cml_latch cells on either side, so VB runs from QBUF's emitter (x = 64.55 um in the cell) along the Metal3 rail to 32 unit tails. The `biasrow` bench (`tcl/ufrez/biasrow.tcl`) simulates each row on the RC extractions of cml_bias and cml_latch, which `make` writes to `build/extracted/rc` with `signoff extract -D extraction=rc`. Extraction keeps VB as one port of each cell, so the bench joins the taps with the rail's own resistance, worked out from the technology LEF's Metal3 sheet resistance (0.103 ohm/sq at 300 K, as in cml_fill's `rails` bench) over the 0.42 um rail. The rail's resistors carry Metal3's TC1 of 3500 ppm/K about 300 K (SG13G2 Process Specification, section 2.13), so ngspice takes them to the corner's temperature. That is 0.1170 ohm a site at tt (25 C) and 0.1582 ohm a site at ss (125 C). Every run reads one site of rail back and fails if it is more than 0.1 % from that figure at the corner's temperature, so a deck that ran at another temperature cannot pass. Each latch's VEE is set to the drop between it and the row's cml_bias that the block's power-grid analysis reports, and its CK pair comes through npn13G2 followers. Each run powers the row up with a supply ramp and reads it once it has settled, because a plain op of the whole row does not always converge. The power-up needs steps of a few ns, since with 60 ns steps the start-up missed and the bias stayed dead, so the bench bounds the step and fails a row whose tails carry no current.
 
 In the routed block (`doc/block.md`), with each tail's VEE from the block's power-grid analysis, the bench gives:
 
 | corner | spread | smallest and largest tail | VB drop to the far tail | base current of a tail | spread with VEE ideal |
 |---|---|---|---|---|---|
 | tt, 3.3 V, 25 C | 0.83 % | 1.8416 and 1.8571 mA | 3.12 mV | 2.87 uA | 0.60 % |
-| ss, 3.135 V, 125 C | 2.18 % | 1.6439 and 1.6805 mA | 11.40 mV | 7.76 uA | 2.11 % |
+| ss, 3.135 V, 125 C | 2.18 % | 1.6439 and 1.6805 mA | 11.38 mV | 7.76 uA | 2.11 % |
 
-These come from the `biasrow` bench in `make test` on the sources of commit b0432a5, with `build/block/vee_drops.txt` from `make block` (each tail's VEE at most 1.77 mV above its bias cell's). In row 0, bias0 sits at the start of its four slots. QBUF is near the cell's right edge, so the left half of that row is the far one. Its first rail piece, 82.4 um from the tap to the nearest tail, is 27.2 ohm at ss and carries 16 base currents, and the 15 pieces of one cell pitch beyond it (9.03 ohm each) carry 15 down to 1. By hand that is 1519 ohm times the far half's mean base current, about 7.8 uA, or 11.8 mV. The bench gave 11.77 mV for the same row with every VEE ideal (the test row of `tests/cases/biasrow`) and gives 11.40 mV with the block's VEE. Row 1's bias is turned end for end and set 55 sites in, which puts its tap 62.7 and 74.1 um from the first tails on either side. `tests/biasrow.test` holds the hand calculation to 3 % on the committed schematics at tt.
+These come from the `biasrow` bench in `signoff run` at commit "Rail metal at each corner's temperature: the Process Specification's TC1 in the rails and bias-spread benches", with `build/block/vee_drops.txt` from `make block` (each tail's VEE at most 1.77 mV above its bias cell's). In row 0, bias0 sits at the start of its four slots. QBUF is near the cell's right edge, so the left half of that row is the far one. Its first rail piece, 82.4 um from the tap to the nearest tail, is 27.15 ohm at ss and carries 16 base currents, and the 15 pieces of one cell pitch beyond it (9.01 ohm each) carry 15 down to 1. By hand that is 1516 ohm times the far half's mean base current, about 7.8 uA, or 11.8 mV. The bench gives 11.75 mV for the same row with every VEE ideal (the test row of `tests/cases/biasrow`) and 11.71 mV with the block's VEE. Row 1's bias is turned end for end and set 55 sites in, which puts its tap 62.7 and 74.1 um from the first tails on either side. `tests/biasrow.test` holds the hand calculation to 3 % on the committed schematics at tt, and one site of rail in the deck at 125 C to 0.1 % of 0.103 x 0.48 / 0.42 x (1 + 0.0035 x 98.15) = 0.15815 ohm.
 
 At ss the rail alone takes 2.11 of the 3 % that the row `bias_spread` allows, and a millivolt of VEE between a tail and its cml_bias moves that tail by about 0.22 %, so the block's grid has about 4 mV left for VEE differences along a row.
 

@@ -45,17 +45,17 @@ The signoff items drc, abutment, lvs, pex and lef pass for all four sizes. The a
 
 ## Rail resistance
 
-The `rails` bench gives the resistance of each rail from one side of the cell to the other, and the wiring capacitance of VB and VCC. Signoff's RC extraction (`parasitics = "rc"`) cannot give the resistance. It adds wire resistance only to cells with devices, and even Magic's own resistance extraction finds a single node on each net here, because each net has one port. The bench therefore takes the resistance from the drawn shapes in `build/gds/ufrez.gds`, with the sheet resistance of the kit's technology LEF (RESISTANCE RPERSQ of Metal1 and Metal3), and the capacitance from the extracted netlist.
+The `rails` bench gives the resistance of each rail from one side of the cell to the other, and the wiring capacitance of VB and VCC. Signoff's RC extraction (`parasitics = "rc"`) cannot give the resistance. It adds wire resistance only to cells with devices, and even Magic's own resistance extraction finds a single node on each net here, because each net has one port. The bench therefore takes the resistance from the drawn shapes in `build/gds/ufrez.gds`, with the sheet resistance of the kit's technology LEF (RESISTANCE RPERSQ of Metal1 and Metal3), and the capacitance from the extracted netlist. Signoff runs the bench at each corner, and the bench takes each metal's sheet resistance to the corner's temperature (`SIGNOFF_TEMP`) with the metal's TC1 from the SG13G2 Process Specification, section 2.13: 3400 ppm/K for Metal1 and 3500 ppm/K for Metal3, both about 300 K. The LEF's figures are the specification's largest sheet resistances, which are measured at 300 K.
 
-| cell | VB | VCC | VEE | VB to VEE | VCC to VEE |
-|---|---|---|---|---|---|
-| cml_fill_1 | 0.1177 ohm | 0.0514 ohm | 0.0514 ohm | 0.061 fF | 0.159 fF |
-| cml_fill_2 | 0.2354 ohm | 0.1029 ohm | 0.1029 ohm | 0.096 fF | 0.218 fF |
-| cml_fill_4 | 0.4709 ohm | 0.2057 ohm | 0.2057 ohm | 0.166 fF | 0.336 fF |
-| cml_fill_8 | 0.9417 ohm | 0.4114 ohm | 0.4114 ohm | 0.306 fF | 0.573 fF |
+| cell | VB at tt (25 C) | VB at ss (125 C) | VCC and VEE at tt | VCC and VEE at ss | VB to VEE | VCC to VEE |
+|---|---|---|---|---|---|---|
+| cml_fill_1 | 0.1170 ohm | 0.1582 ohm | 0.0511 ohm | 0.0686 ohm | 0.061 fF | 0.159 fF |
+| cml_fill_2 | 0.2339 ohm | 0.3163 ohm | 0.1022 ohm | 0.1372 ohm | 0.096 fF | 0.218 fF |
+| cml_fill_4 | 0.4678 ohm | 0.6326 ohm | 0.2044 ohm | 0.2744 ohm | 0.166 fF | 0.336 fF |
+| cml_fill_8 | 0.9356 ohm | 1.2652 ohm | 0.4088 ohm | 0.5487 ohm | 0.306 fF | 0.573 fF |
 
-Run: `signoff sim signoff/ufrez.toml rails`, on the fillers of the commit that brought them. The figures are the same at tt and ss, because the technology LEF gives one sheet resistance and the extraction has no corner.
+Run: `signoff run signoff/ufrez.toml --only spec` at commit "Rail metal at each corner's temperature: the Process Specification's TC1 in the rails and bias-spread benches". The capacitance is the same at both corners, because the extraction has no corner.
 
-By hand, a rail of length L and width W has Rs L / W. VB is Metal3 (0.103 ohm/sq) 0.42 um wide, so one site adds 0.103 x 0.48 / 0.42 = 0.1177 ohm. Each rail is Metal1 (0.135 ohm/sq) 1.26 um wide inside the cell, so one site adds 0.135 x 0.48 / 1.26 = 0.0514 ohm. In a placed row the rail is shared with the flipped row next to it and is 2.52 um wide, 0.0257 ohm a site. The bench agrees with this to the last digit, and `tests/rails.test` holds it to 1 % on cml_fill_8.
+By hand, a rail of length L and width W has Rs L / W (1 + TC1 (T - T0)), with T0 = 26.85 C. VB is Metal3 (0.103 ohm/sq) 0.42 um wide, so one site adds 0.103 x 0.48 / 0.42 = 0.1177 ohm at T0, 0.1170 ohm at 25 C and 0.1177 x (1 + 0.0035 x 98.15) = 0.1582 ohm at 125 C. Each rail is Metal1 (0.135 ohm/sq) 1.26 um wide inside the cell, so one site adds 0.135 x 0.48 / 1.26 = 0.0514 ohm at T0, 0.0511 ohm at 25 C and 0.0686 ohm at 125 C. In a placed row the rail is shared with the flipped row next to it and is 2.52 um wide, half of that a site. The bench agrees with this to the last digit. The rows `fill_1_vb_tt` to `fill_8_vb_ss` hold VB at each corner to its own hand figure within 1 %, and `tests/rails.test` holds cml_fill_8 to 1 % at 300 K and at 125 C.
 
 Resistance scales exactly with the number of sites. Capacitance does not, because each cell's extraction includes the fringe at its own ends.
