@@ -203,21 +203,28 @@ test committed-current {every committed picture names the last commit that chang
     set wrong
 } -result {}
 
+proc append_line {file text} {
+    set handle [open $file a]
+    puts $handle $text
+    close $handle
+}
+
+# a clone of the project with the work tree's Makefile
+proc clone_of {name} {
+    set clone [file join $::scratch $name]
+    exec git clone --quiet $::root $clone
+    file copy -force [file join $::root Makefile] $clone
+    return $clone
+}
+
 # A clone in which one commit changes cml_latch's layout and a later one
 # only the README
 test source-last-change {a picture names the last commit that changed its layout, not the newest} -body {
-    set clone [file join $scratch clone]
-    exec git clone --quiet $::root $clone
-    file copy -force [file join $::root Makefile] $clone
-    set layout [file join $clone cells cml_latch cml_latch.tcl]
-    set handle [open $layout a]
-    puts $handle "# test change"
-    close $handle
+    set clone [clone_of committed]
+    append_line [file join $clone cells cml_latch cml_latch.tcl] "# test change"
     git_in $clone commit --quiet -m "layout change" -- cells/cml_latch/cml_latch.tcl
     set changed [git_in $clone log -1 --format=%h]
-    set handle [open [file join $clone README.md] a]
-    puts $handle "test change"
-    close $handle
+    append_line [file join $clone README.md] "test change"
     git_in $clone commit --quiet -m "text change" -- README.md
     set newest [git_in $clone log -1 --format=%h]
     set latch [picture_source $clone doc/pictures/cml_latch.png]
@@ -227,11 +234,9 @@ test source-last-change {a picture names the last commit that changed its layout
 } -result {1 1 1}
 
 test source-uncommitted {an uncommitted change to a filler's layout source is named} -body {
-    set clone [file join $scratch clone]
+    set clone [clone_of uncommitted]
     set before [picture_source $clone doc/pictures/cml_fill_8.png]
-    set handle [open [file join $clone cells cml_fill cml_fill.tcl] a]
-    puts $handle "# test change"
-    close $handle
+    append_line [file join $clone cells cml_fill cml_fill.tcl] "# test change"
     expr {[picture_source $clone doc/pictures/cml_fill_8.png] eq "$before with uncommitted changes"}
 } -result 1
 
