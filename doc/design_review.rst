@@ -44,7 +44,7 @@ First review
      - A diode-connected reference buffered by a follower has its collector one follower drop above its base, about 1.7 V across it, over BVCEO at every corner.
      - high
      - Stack rule 4: a series resistor between the follower input and the reference collector takes about 0.6 V.
-     - The stress bench on the extracted cml_bias, at tt and ss, each at 3.135 and 3.465 V and -40 and 125 C (rows ``vce_max`` to ``ic_per_emitter_max``): QREF's largest Vce is 1.232 V, at ss, -40 C and 3.135 V (``signoff sim signoff/ufrez.toml stress``; the cml_bias datasheet names the commit). A slow power-up still takes QREF to 1.64 V below the supply range, which stands in ``signoff/pending``.
+     - The stress bench on the extracted cml_bias, at tt and ss, each at 3.135 and 3.465 V and -40 and 125 C (rows ``vce_max`` to ``ic_per_emitter_max``): QREF's largest Vce is 1.232 V, at ss, -40 C and 3.135 V (``signoff sim signoff/ufrez.toml stress``; the cml_bias datasheet names the commit). A slow power-up still takes QREF to 1.64 V below the supply range, which stands in ``signoff/pending``. A supply reaching its range within a few nanoseconds, before the bandgap core starts, takes QBUF and QPTAT over 1.4 V while VB is low, so the datasheet asks for a slow rise and the pending row names the case.
    * - R7
      - Modelling rzgen's RZ half as three-state gives a capacitance that is untrue and a bit order that is never checked.
      - medium

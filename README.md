@@ -21,7 +21,7 @@ On a machine with the tools below and `PDK_ROOT` pointing at the folder that hol
 
 ## Using the library in a flow
 
-A place-and-route flow reads the LEF in this order: the kit's technology LEF (`$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef`) for the layers and vias, then `lef/ufrez_site.lef` for the site `ufrez_cml`, which every cell names, then `lef/CELL.lef` for each cell. Timing comes from the committed Liberty of each corner, the layouts from `build/gds/ufrez.gds` after `make`, and the Verilog models from `cells/`. `block/ufrez_block.tcl` reads the library this way in OpenROAD, and `block/ufrez_block.sdc` shows how both clock pins of a latch pair are clocked. Each VB net needs a placement region of its own with exactly one cml_bias in it (`doc/block.md`).
+A place-and-route flow reads the LEF in this order: the kit's technology LEF (`$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef`) for the layers and vias, then `lef/ufrez_site.lef` for the site `ufrez_cml`, which every cell names, then `lef/CELL.lef` for each cell. Timing comes from the committed Liberty of each corner, the layouts from `build/gds/ufrez.gds` after `make`, and the Verilog models from `cells/`. `block/ufrez_block.tcl` reads the library this way in OpenROAD, and `block/ufrez_block.sdc` shows how both clock pins of a latch pair are clocked. Each VB net needs a placement region of its own with exactly one cml_bias in it (`doc/block.md`). The cml_latch tables assume symmetric straight ramps on D and D_N and a load on top of one cml_latch input, so with a real cml_latch as the driver OpenSTA gives pessimistic max delays and optimistic hold slacks, and hold checks need a margin (cml_latch datasheet, section Views).
 
 | corner | models | VCC | temperature | Liberty |
 |---|---|---|---|---|
@@ -34,7 +34,7 @@ Each drawn cell's state in the `signoff run` of `.ci/run` on a fresh clone of co
 
 | cell | release | state |
 |---|---|---|
-| cml_bias | 1 | drawn; every item and row of its own passes. Open: a slow power-up below the supply range (`plan:cml_bias:power_up`) |
+| cml_bias | 1 | drawn; every item and row of its own passes. Open: a slow power-up below the supply range, and a supply that reaches its range within a few nanoseconds, before the bandgap core has started (`plan:cml_bias:power_up`) |
 | cml_load_term | 1 | drawn; every item and its resistance row pass |
 | cml_latch | 1 | drawn; drc, abutment, lvs, pex, lef, original, logic, liberty, the delay and constraint arcs and the stress and swing rows pass. It misses the headroom rows `headroom_vce_min` and `headroom_vbc_max` (issues 17 and 18), and its leakage arc has a `tool:` row |
 | cml_fill_1, cml_fill_2, cml_fill_4, cml_fill_8 | 1 | drawn; every item and the rail rows pass |

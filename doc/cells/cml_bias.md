@@ -7,7 +7,7 @@ cml_bias drives the VB rail of a row of up to 32 unit tails. A unit tail is an n
 | pin | direction | layer | description |
 |---|---|---|---|
 | VB | output | Metal3 rail, track 6 (y = 2.52 um), the full cell width | tail bias of the row, 29.68 fF at tt and 33.1 fF at ss with the cell unpowered |
-| VCC | inout, power | Metal1 rail, top edge | supply, 3.3 V (3.135 to 3.465 V) |
+| VCC | inout, power | Metal1 rail, top edge | supply, 3.3 V (3.135 to 3.465 V), rising slowly, see Open points |
 | VEE | inout, ground | Metal1 rail, bottom edge | ground and substrate |
 
 One cml_bias drives each VB net, best from the middle of its row, and VB reaches the tails by abutment. A net must never hold two, because their buffers fight (`doc/block.md`). VB is an output here and an input of every other cell, so each VB net has exactly one driver.
@@ -138,6 +138,7 @@ At ss the rail alone takes 2.11 of the 3 % that the row `bias_spread` allows, an
 
 ## Open points
 
-- During a slow power-up at ss and -40 C, QREF's Vce passes 1.4 V (1.64 V at VCC = 1.74 V) and QUNIT's reaches 1.41 V at VCC = 2.37 V, because RSERIES drops little while the reference current is still small (`benches/review/bias_powerup.sp`, run directly by ngspice in batch mode, outside make). Inside the supply range every device holds its limits. The case stands in `signoff/pending`.
+- During a slow power-up at ss and -40 C, QREF's Vce passes 1.4 V (1.64 V at VCC = 1.74 V) and QUNIT's reaches 1.41 V at VCC = 2.37 V, because RSERIES drops little while the reference current is still small (`benches/review/bias_powerup.sp`, run directly by ngspice in batch mode, outside make). Inside the supply range every device holds its limits once the bandgap core runs, which needs a supply that rises slowly enough for the core to start before VCC reaches 3.135 V.
+- A supply that reaches its range within a few nanoseconds outruns the core's start-up. VB is then still low while VCC is already in range, so QBUF and QPTAT see a Vce over 1.4 V until the core starts. The power-up deck above sweeps VCC as a DC source and cannot show this. Both cases stand in `signoff/pending` under one row.
 - Mismatch is not simulated.
 - Peaking inductors and the regulated cascode of the RZ summer in "A 100-GS/s Four-to-One Analog Time Interleaver in 55-nm SiGe BiCMOS" (section III.B) are left out, as in every Ufrez cell.

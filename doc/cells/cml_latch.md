@@ -80,6 +80,8 @@ The tail current is about 1.85 mA and 2 mA at most, and the two VCC points alway
 
 The Liberty files `lib/ufrez_tt.lib` and `lib/ufrez_ss.lib` come from `tcl/ufrez/characterise.tcl` on the netlist that `signoff extract` writes. Every deck but VB's (below) wraps the cell in the fixture that signoff's own logic and arcs checks use: a cml_bias drives VB, Q and Q_N drive the D input of a second cml_latch held transparent by two followers, and the table's load is added to that. Input edges are straight ramps between the pin's levels, with the 20 to 80 % slew of the table index. Delays run from the input's 50 % point to the output's 50 % point, where the output's levels are its settled values before and after the edge.
 
+The tables therefore assume symmetric straight ramps on D and D_N and a load on top of one cml_latch input. A cml_latch output rises through its load more slowly than it falls, so with a cml_latch as the driver a rising D crosses D_N before its own 50 % point and the latch switches early. D-rising setup and D to Q rise then come out shorter than the tables, and D-rising hold later. OpenSTA also adds the real load latch's D capacitance to an index that already holds one latch input, so it counts that latch twice. On a path the doubled load outweighs the slower fall, so max delays come out pessimistic while hold slacks on a rising D are optimistic, and hold checks need a margin.
+
 | table | index | points |
 |---|---|---|
 | delay and slew, D to Q and CK to Q (rising edge) | input slew, added load | 5, 15, 40 ps by 1, 10, 30 fF |
