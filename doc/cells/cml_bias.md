@@ -138,7 +138,7 @@ At ss the rail alone takes 2.11 of the 3 % that the row `bias_spread` allows, an
 
 ## Open points
 
-- During a slow power-up at ss and -40 C, QREF's Vce passes 1.4 V (1.64 V at VCC = 1.74 V) and QUNIT's reaches 1.41 V at VCC = 2.37 V, because RSERIES drops little while the reference current is still small (`benches/review/bias_powerup.sp`, run directly by ngspice in batch mode, outside make). Inside the supply range every device holds its limits once the bandgap core runs, which needs a supply that rises slowly enough for the core to start before VCC reaches 3.135 V.
+- During a slow power-up at ss and -40 C, QREF's Vce passes 1.4 V (1.64 V at VCC = 1.74 V) and QUNIT's reaches 1.41 V at VCC = 2.37 V, because RSERIES drops little while the reference current is still small (`benches/review/bias_powerup.sp`, run directly by ngspice in batch mode, outside make). Inside the supply range every device holds its limits, provided the supply rises slowly enough for the bandgap core to start before VCC reaches 3.135 V.
 - A supply that reaches its range within a few nanoseconds outruns the core's start-up. VB is then still low while VCC is already in range, so QBUF and QPTAT see a Vce over 1.4 V until the core starts. The power-up deck above sweeps VCC as a DC source and cannot show this. Both cases stand in `signoff/pending` under one row.
 - Mismatch is not simulated.
 - Peaking inductors and the regulated cascode of the RZ summer in "A 100-GS/s Four-to-One Analog Time Interleaver in 55-nm SiGe BiCMOS" (section III.B) are left out, as in every Ufrez cell.
